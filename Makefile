@@ -1,0 +1,58 @@
+# yermo-vband build and benches
+
+CELLS := lna mixer_gm quad lo_buffer offset_dac comparator bias_gen
+CORNER ?= tt_1v20_27
+CONFIG := signoff/vband.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+PYTHON ?= python3
+
+NETLISTS := $(CELLS:%=build/%.spice)
+COSIM := build/cosim/cal_sar.so
+
+.PHONY: all netlists cosim rx cal-mc test core-lvs core-pex model sweep-p1db clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# netlist a leaf cell
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	$(XSCHEM) -o build -N $*.raw.spice $<
+	@# xschem comments out the top cell's .subckt and .ends: restore them
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.raw.spice > $@
+	@rm -f build/$*.raw.spice
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# build the SAR as a Verilator library for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module cal_sar_cosim ../../rtl/cal_sar_cosim.sv ../../rtl/cal_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@# vlnggen names the library after a .v source; with .sv sources only it writes .so
+	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# run the whole channel at one corner
+rx: all
+	signoff sim $(CONFIG) rx --corner $(CORNER)
+
+# run calibration over the 20 mismatch samples
+cal-mc: all
+	signoff sim $(CONFIG) cal --corner ss_1v08_m20 --samples 20
+
+# run the tests, then sign off every configuration
+test: all
+	$(PYTHON) -m pytest -q tests
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; signoff run $$config; \
+	done
+
+core-lvs core-pex model sweep-p1db:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan of the channel was read against the specification by reviewers who
+had only those two documents. Each finding below comes with the case that
+fails, and the fix that the design now carries. The last column names the
+bench, run or test that shows the case. Cases marked *later* belong to a part
+that is not built yet and stand on the pending list (``signoff/pending``).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The SAR kept a trial bit when comp was high. A higher code raises
+       bb_p - bb_n, so the search ran to code 63 and left up to 110 mV.
+     - high
+     - Pass A keeps a bit when comp is low, pass B (inputs swapped) when comp
+       is high.
+     - rx ``offset_after_mv`` at every corner, cal ``residual_offset_mv`` on 20
+       samples, sarloop bench with +40 mV and -40 mV starts ending on opposite
+       sides of code 32. The calbench cases come *later*.
+   * - R2
+     - With lop = lon the mixer has no differential small-signal gain, so
+       ngspice's input-referred noise is infinite.
+     - high
+     - The noise figure is estimated in three parts: .noise of the front end at
+       61 GHz into an AC-grounded emitter port, .noise of the switching core at
+       100 MHz at balanced bias, and a conversion gain from a short transient.
+     - noise bench at every corner, printing each term and the gain it used;
+       ``tests/test_noise.py`` fails on a zero, negative or undefined gain.
+   * - R3
+     - With 14 dB of gain at the worst corner, the Friis estimate is 9.9 to
+       11.1 dB against 9 dB.
+     - high
+     - At least 18 dB of channel gain and 16 dB of LNA gain at every corner.
+     - noise ``nf_dsb_db`` read against rx ``gain_db`` at the same corner
+       (typical now, the corners with the corner work).
+   * - R4
+     - The DAC span ignored the 2 kohm load, which puts 1 kohm on each side.
+       The span was 67 to 85 mV against 80 mV.
+     - high
+     - 63 I_u (R_L || 1 kohm) is sized for at least 95 mV, from a
+       temperature-flat unit current.
+     - dac bench ``span_mv`` at every corner.
+   * - R5
+     - Nothing drove rst_n and Verilator starts registers at 0, so the first
+       decision saw code 0. A symmetric SR latch could also sit metastable
+       after the operating point.
+     - high
+     - rst_n is a bench port. Code 32, swap low and cal_done low hold under
+       reset, code 32 is loaded at clock 1 and decisions start at clock 2.
+     - rx at typical prints ``code_before`` and ``swap_before``; cal at
+       ss_1v08_m20; calbench cases with the code register at 0 *later*.
+   * - R6
+     - At the slow corner the LO buffer emitters sit at 0.18 V, not 0.5 V, and
+       a bias above VDD puts its tail in triode.
+     - medium
+     - The LO buffer bias returns to VDD and Q9 and Q10 have two emitters
+       each.
+     - rx at ss_1v08_m20 (LO amplitude at the quad bases), stress ``vce_max_v``
+       at 1.32 V.
+   * - R7
+     - A PTAT quad tail grows the load drop 1.4 times from -20 to 85 C and
+       drives the quad's Vbc to 0.54 V.
+     - medium
+     - Quad tail, LO tail and DAC unit come from a temperature-flat current.
+       The LO amplitude at the quad bases is 0.15 V and Vbc is budgeted with
+       Ic (rcx + rci).
+     - stress ``vbc_quad_max_v`` at ff_1v32_85 with codes 0, 32 and 63; rx
+       ``gain_db`` at ff_1v32_85.
+   * - R8
+     - A + B + 1 reaches 127, which wraps in a 6-bit sum.
+     - low
+     - The sum is 7 bits wide and one LSB of residual is budgeted.
+     - calbench vectors A = B = 63, A = 0 with B = 1, A = 40 with B = 42
+       *later*.
+   * - R9
+     - The baseband swing at -30 dBm was stated 10 dB high.
+     - low
+     - Levels are referred to the available source voltage (EMF/2).
+     - model ``p1db_dbm`` and ``make sweep-p1db`` *later*.
+   * - R10
+     - The calibration samples and fault reruns cost 95 to 160 CPU minutes.
+     - low
+     - Faults aim at short benches and only measured nodes are saved.
+     - the whole CI run, timed (README).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The plan cleared the code whenever cal_en was low. A sensor that lowers
+       cal_en after cal_done gets its 40 mV offset back.
+     - high
+     - Only rst_n clears the result. A rising edge of cal_en starts a search,
+       and code and cal_done hold when cal_en falls.
+     - rx and cal lower cal_en one clock after cal_done and measure the
+       offset afterwards; sarloop shows the code held. The calbench sequence
+       comes *later*.
+   * - S2
+     - Calibration can run before the bias settles after a supply ramp, and
+       keep a code for the wrong operating point.
+     - medium
+     - cal_en must stay low for 500 ns after the supply ramp (README,
+       interface). The recorded run from supply ramp through calibration
+       comes *later*.
+     - recorded run *later*.
+   * - S3
+     - A 100 ns supply ramp can start a bias loop through its capacitances
+       even where the start-up branch does not work. A 1 ms ramp would not.
+     - medium
+     - The startup bench also starts each loop from its zero-current state
+       with the supply already up, and releases it.
+     - startup ``forced_settle_ns`` at every corner (own row
+       ``bias_restart``).

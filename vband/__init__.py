@@ -1,0 +1,1 @@
+"""yermo-vband bench measurements"""

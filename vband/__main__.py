@@ -1,0 +1,51 @@
+"""Bench figures from ngspice raw files"""
+
+import argparse
+import os
+import sys
+
+from . import benches
+from .measure import MeasureError
+from .raw import RawError
+
+
+def design_current(text):
+    name, _, value = text.partition("=")
+    try:
+        return name, float(value)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME=AMPS") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m vband", description="Print a bench's figures as 'name = value'.")
+    parser.add_argument("bench", choices=["rx", "cal", "stress", "startup", "noise"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--design", type=design_current, action="append", default=[], help="startup: NAME=AMPS of a sensed branch")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+
+    try:
+        if args.bench == "startup":
+            if not args.design:
+                parser.error("startup needs at least one --design NAME=AMPS")
+            figures = benches.startup(args.dir, dict(args.design))
+        elif args.bench == "noise":
+            figures = benches.noise_estimate(args.dir, benches.kelvin())
+        else:
+            figures = getattr(benches, args.bench)(args.dir)
+    except (RawError, MeasureError) as error:
+        print(f"vband {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"{name}: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
