@@ -1,0 +1,12 @@
+Calibration alone, one mismatch sample
+
+* no tone
+.param tone_emf=0 tone_start=40n
+.include sources.inc
+.include sar.inc
+
+.control
+save v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n)
+tran 0.4p 40n 0 0.4p
+write cal.raw
+.endc

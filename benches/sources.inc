@@ -1,0 +1,34 @@
+* Channel bench: supply, sources and load around rx
+
+.include $ROOT/spice/rx.spice
+
+* levels of the sources, as EMF peaks from 50 ohm
+* LO 0 dBm differential: 0.447 V a side. Leak -40 dBm: 6.32 mV.
+.param lo_emf=0.4472 leak_emf=6.325m
+
+* supply
+vsupply vdd 0 {vdd}
+
+* RF from 50 ohm: the tone (set by the deck) and the LO leak in phase with lo_p
+vtone rf_emf leak_emf dc 0 ac 1 sin(0 {tone_emf} 61g {tone_start})
+vleak leak_emf 0 sin(0 {leak_emf} 60.9g)
+rrf rf_emf rf_in 50
+
+* LO from 50 ohm a side
+vlop lop_emf 0 sin(0 {lo_emf} 60.9g 0 0 0)
+vlon lon_emf 0 sin(0 {lo_emf} 60.9g 0 0 180)
+rlop lop_emf lo_p 50
+rlon lon_emf lo_n 50
+
+* baseband load
+rbb bb_p bb_load 2k
+vbb bb_load bb_n dc 0
+cbb bb_p bb_n 100f
+
+* 500 MHz clock from 50 ohm, rising edges at odd nanoseconds
+vclk clk_emf 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+rclk clk_emf clk 50
+cclk clk 0 5f
+
+* channel
+xrx rf_in lo_p lo_n bb_p bb_n clk code5 code4 code3 code2 code1 code0 swap comp vdd 0 rx
