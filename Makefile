@@ -45,6 +45,7 @@ cal-mc: all
 
 # run the tests, then sign off every configuration
 test: all
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -6,9 +6,12 @@ Whole channel: calibration, then conversion of a 61 GHz tone
 .include sar.inc
 
 .control
-save v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) v(comp)
+save v(vdd) i(vsupply) v(xrx.lop) v(xrx.lon) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) v(comp)
 tran 0.4p 62n 0 0.4p
-write rx.raw
+* a plain copy keeps its voltage type, so the raw file names it v(lo_base_p)
+let lo_base_p = v(xrx.lop)
+let lo_base_n = v(xrx.lon)
+write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) v(comp) lo_base_p lo_base_n
 
 * final code and cal_done, in the log
 meas tran code5_end find v(code5) at=61.5n

@@ -1,7 +1,9 @@
 """Raw files that are missing or garbled"""
 
+import numpy as np
 import pytest
 
+from conftest import write_raw
 from vband import benches, raw
 from vband.__main__ import main
 
@@ -29,18 +31,12 @@ def test_garbage_raw_file_fails(tmp_path):
 
 
 def test_raw_file_with_nan_fails(tmp_path):
-    from conftest import write_raw
-    import numpy as np
-
     write_raw(tmp_path / "stress.raw", [{"time": np.array([0.0, 1.0]), "vce_q1": np.array([1.0, np.nan]), "vbc_q5": np.array([0.1, 0.2])}])
     with pytest.raises(raw.RawError, match="not finite"):
         benches.stress(tmp_path)
 
 
 def test_raw_file_missing_a_vector_fails(tmp_path):
-    from conftest import write_raw
-    import numpy as np
-
     t = np.linspace(0, 1e-9, 11)
     write_raw(tmp_path / "rx.raw", [{"time": t, "v(vdd)": 1.2 + 0 * t, "v(bb_p)": t, "v(bb_n)": t}])
     with pytest.raises(raw.RawError, match="no vector"):

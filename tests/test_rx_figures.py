@@ -1,5 +1,6 @@
 """Channel figures from synthetic waveforms"""
 
+import numpy as np
 import pytest
 
 from vband import benches, measure
@@ -14,6 +15,7 @@ def test_known_gain_and_offsets(run_case):
     assert figures["code_before"] == 32 and figures["swap_before"] == 0
     assert figures["code_final"] == 37 and figures["code_end"] == 37
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["lo_base_peak_mv"] == pytest.approx(150.0, rel=5e-3)
 
 
 def test_gain_catches_factor_of_two(run_case):
@@ -24,7 +26,7 @@ def test_gain_catches_factor_of_two(run_case):
 @pytest.mark.parametrize("before, after", [("20m", "-3m"), ("-20m", "3m")])
 def test_offsets_of_either_sign(run_case, before, after):
     figures = benches.rx(run_case("rx_synthetic.sp", offset_before=before, offset_after=after))
-    sign = 1 if before.startswith("-") is False else -1
+    sign = -1 if before.startswith("-") else 1
     assert figures["offset_before_signed_mv"] == pytest.approx(20.0 * sign, abs=0.05)
     assert figures["offset_after_signed_mv"] == pytest.approx(-3.0 * sign, abs=0.05)
     assert figures["offset_before_mv"] == pytest.approx(20.0, abs=0.05)
@@ -32,8 +34,6 @@ def test_offsets_of_either_sign(run_case, before, after):
 
 
 def test_tone_fit_on_uneven_points():
-    import numpy as np
-
     t = np.sort(np.random.default_rng(1).uniform(0, 20e-9, 40000))
     t[0], t[-1] = 0.0, 20e-9
     wave = 0.004 + 0.010 * np.sin(2 * np.pi * 100e6 * t + 0.3) + 0.003 * np.cos(2 * np.pi * 300e6 * t)
@@ -42,8 +42,6 @@ def test_tone_fit_on_uneven_points():
 
 
 def test_tone_window_must_hold_whole_periods():
-    import numpy as np
-
     t = np.linspace(0, 25e-9, 1001)
     with pytest.raises(measure.MeasureError):
         measure.tones(t, np.sin(2 * np.pi * 100e6 * t), [100e6], 0, 25e-9)

@@ -27,6 +27,10 @@ vc2 code2 0 pwl(0 0 35.02n 0 35.07n 1.2)
 vc1 code1 0 0
 vc0 code0 0 pwl(0 0 35.02n 0 35.07n 1.2)
 
+* LO at the quad bases: 150 mV and 160 mV peak around the supply
+vlobp lobp vdd sin(0 150m 60.9g)
+vlobn lobn vdd sin(0 160m 60.9g 0 0 180)
+
 * baseband: offset steps at cal_done, IF tone from 40 ns, split evenly
 boff bb_mid 0 v = {offset_before} + ({offset_after} - {offset_before}) * (time > 35.1n) + {if_amp} * sin(2 * pi * 100meg * (time - 40n)) * (time > 40n)
 ebp bb_p cm bb_mid 0 0.5
@@ -35,6 +39,8 @@ vcm cm 0 1.0
 
 .control
 tran 0.4p 62n 0 0.4p
-write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n)
+let lo_base_p = v(lobp)
+let lo_base_n = v(lobn)
+write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) lo_base_p lo_base_n
 .endc
 .end

@@ -1,0 +1,76 @@
+# yermo-vband
+
+yermo-vband is a 60 GHz zero-IF receive channel for a short-range radar presence sensor on IHP SG13G2. A two-stage common-emitter LNA drives a transformer-fed double-balanced HBT mixer, whose rppd loads are the differential baseband output. At power-up a 6-bit PMOS current DAC, a StrongARM comparator and a SAR search null the baseband DC offset that LO self-mixing and mismatch leave. Every RF stage has one npn13G2 between supply and ground, biased at a constant current density, and stages are joined by transformers, so the channel works from 1.08 V at -20 C.
+
+```
+            T1          T2 (balun)       T3                          bb_p/bb_n
+rf_in -Lb-[LNA1]--)(--[LNA2]--)(==[MIXER_GM]==)(==[QUAD + rppd loads]==+==> 2k || 100f
+  ^ leak   |Le1         |Le2        |Lg          ^                     |
+  |        '-- bias_gen: PTAT and flat currents --> tails, bases       +--[OFFSET_DAC] <- code[5:0]
+lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--[COMPARATOR]-> comp
+                                          clk 500 MHz, rst_n, cal_en --> [cal_sar] -> code, swap, cal_done
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated by `signoff sim` with the command given. No layout is drawn yet, so nothing here is extracted.
+
+| Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
+|---|---|---|---|---|---|
+| Conversion gain at 100 MHz IF | at least 10 dB | 18.6 dB | 16.9 dB | 19.8 dB | rx |
+| Offset after calibration, LO leak on | at most 8 mV | 0.74 mV | 1.39 mV | 0.69 mV | rx |
+| Offset before calibration (code 32) | reported | 24.8 mV | 18.5 mV | 31.2 mV | rx |
+| Clocks from cal_en to cal_done | at most 20 | 15 | 15 | 15 | rx |
+| Power | at most 55 mW at tt | 24.5 mW | 16.7 mW | 35.3 mW | rx |
+| DSB noise figure, Friis estimate | at most 9 dB | 7.2 dB | 8.2 dB | 6.6 dB | noise |
+| Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
+| DAC span | at least 80 mV | 110 mV | 102 mV | 116 mV | dac |
+| Largest Vce of any HBT at 1.32 V | at most 1.6 V | 1.39 V | 1.38 V | 1.40 V | stress |
+| Largest quad Vbc at 1.32 V | reported | 0.54 V | 0.51 V | 0.54 V | stress |
+| Bias settling after a 100 ns ramp | at most 500 ns | 173 ns | 247 ns | 141 ns | startup |
+| Bias settling from zero current | at most 500 ns | 82 ns | 154 ns | 58 ns | startup |
+| Residual offset, worst of 20 mismatch samples | at most 8 mV | | 4.8 mV | | cal |
+| Offset before calibration, 20 mismatch samples | reported | | 4.7 to 35.4 mV | | cal |
+
+The runs were `signoff sim signoff/vband.toml BENCH --corner CORNER` for each bench and corner, and `make cal-mc` for the mismatch samples. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
+
+## Using it
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Python 3 with numpy and scipy, and `signoff`, the sign-off command of this project. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+
+```
+make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
+make test                    # pytest, then signoff run on every configuration
+```
+
+`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took MAKETEST on 8 cores. `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+
+## Interface
+
+| Port | Direction | Function |
+|---|---|---|
+| rf_in | in | RF input, 50 ohm, 57 to 66 GHz |
+| lo_p, lo_n | in | LO at 60.9 GHz, 0 dBm differential, 50 ohm a side |
+| bb_p, bb_n | out | differential baseband, loaded with 2 kohm parallel 100 fF |
+| clk | in | 500 MHz calibration clock |
+| rst_n | in | active-low reset of the calibration logic |
+| cal_en | in | a rising edge starts calibration |
+| cal_done | out | high once the code is set |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock, searches bit 5 to bit 0 in clocks 2 to 7, swaps the comparator inputs and searches again in clocks 9 to 14, and sets the rounded mean of the two results at clock 15, when it raises cal_done. The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. Raise cal_en again to calibrate.
+
+Keep cal_en low for at least 500 ns after the supply reaches its final value, because the bias generator takes up to 500 ns to settle and a code found earlier would null the wrong offset.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf cells: lna, mixer_gm, quad, lo_buffer, offset_dac, comparator, bias_gen |
+| spice | lumped coils and transformers, the front end, rx_core and rx |
+| rtl | cal_sar and its d_cosim wrapper |
+| benches | ngspice decks of the specification's rows; blocks/ holds the block bring-up benches |
+| vband | Python measurements that read the raw files and print figures |
+| tests | pytest tests of the measurements, with their own input decks in tests/cases |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | design review and design notes |
