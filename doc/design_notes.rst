@@ -115,3 +115,15 @@ Verilator library name
 d_cosim delay
    Not only the bridges but d_cosim itself defaults to a 1 ns delay, which
    would eat half a clock. Every bench sets ``delay=10p`` on the model.
+
+Channel
+-------
+
+LO at the quad bases below its budget
+   The plan budgets 0.15 V peak of LO at each quad base. The switching bench
+   read 0.154 V at tt_1v20_27 as half the peak-to-peak swing, but that swing
+   holds a 2 LO ripple from the emitters. The 60.9 GHz fundamental in the
+   channel is 98 mV at typical and 88 mV at ss_1v08_m20 (rx bench,
+   ``lo_base_mv``), while the swing is 156 mV and 135 mV
+   (``lo_base_swing_mv``). The gain rows are met with it, so it stays as it is
+   until the corners are closed, and the rx bench now prints both.

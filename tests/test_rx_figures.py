@@ -15,7 +15,8 @@ def test_known_gain_and_offsets(run_case):
     assert figures["code_before"] == 32 and figures["swap_before"] == 0
     assert figures["code_final"] == 37 and figures["code_end"] == 37
     assert figures["power_mw"] == pytest.approx(12.0, rel=1e-3)
-    assert figures["lo_base_peak_mv"] == pytest.approx(150.0, rel=5e-3)
+    assert figures["lo_base_mv"] == pytest.approx(150.0, rel=5e-3)
+    assert figures["lo_base_swing_mv"] == pytest.approx(160.0, rel=5e-3)
 
 
 def test_gain_catches_factor_of_two(run_case):

@@ -54,8 +54,10 @@ def rx(folder):
     figures["rf_emf_mv"] = tone * 1e3
     figures["leak_emf_mv"] = leak * 1e3
     figures["gain_db"] = measure.gain_db(output, tone / 2)
-    bases = [measure.tones(t, plot[name], [LO_HZ], start, stop)[0] for name in ("v(lo_base_p)", "v(lo_base_n)")]
-    figures["lo_base_peak_mv"] = min(bases) * 1e3
+    bases = [plot[name] for name in ("v(lo_base_p)", "v(lo_base_n)")]
+    inside = (t >= start) & (t <= stop)
+    figures["lo_base_mv"] = min(measure.tones(t, base, [LO_HZ], start, stop)[0] for base in bases) * 1e3
+    figures["lo_base_swing_mv"] = max(np.ptp(base[inside]) / 2 for base in bases) * 1e3
     power = plot["v(vdd)"] * -plot["i(vsupply)"]
     figures["power_mw"] = measure.mean(t, power, start, stop) * 1e3
     return figures

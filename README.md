@@ -13,15 +13,16 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated by `signoff sim` with the command given. No layout is drawn yet, so nothing here is extracted.
+Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in the `signoff run` of `make test` (the rx, cal, noise, s11, dac, stress and startup benches at the corners that their rows name). No layout is drawn yet, so nothing here is extracted.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
 | Conversion gain at 100 MHz IF | at least 10 dB | 18.6 dB | 16.9 dB | 19.8 dB | rx |
-| Offset after calibration, LO leak on | at most 8 mV | 0.74 mV | 1.39 mV | 0.69 mV | rx |
+| Offset after calibration, LO leak on | at most 8 mV | 0.64 mV | 1.39 mV | 0.69 mV | rx |
 | Offset before calibration (code 32) | reported | 24.8 mV | 18.5 mV | 31.2 mV | rx |
 | Clocks from cal_en to cal_done | at most 20 | 15 | 15 | 15 | rx |
 | Power | at most 55 mW at tt | 24.5 mW | 16.7 mW | 35.3 mW | rx |
+| LO at each quad base, 60.9 GHz fundamental | reported | 98 mV | 88 mV | 107 mV | rx |
 | DSB noise figure, Friis estimate | at most 9 dB | 7.2 dB | 8.2 dB | 6.6 dB | noise |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
 | DAC span | at least 80 mV | 110 mV | 102 mV | 116 mV | dac |
@@ -32,7 +33,7 @@ Every figure below comes from the schematic netlists (xschem leaf cells with est
 | Residual offset, worst of 20 mismatch samples | at most 8 mV | | 4.8 mV | | cal |
 | Offset before calibration, 20 mismatch samples | reported | | 4.7 to 35.4 mV | | cal |
 
-The runs were `signoff sim signoff/vband.toml BENCH --corner CORNER` for each bench and corner, and `make cal-mc` for the mismatch samples. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
+To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
 
 ## Using it
 
@@ -43,9 +44,11 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took MAKETEST on 8 cores. `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 22 minutes on 8 cores. `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
 
 ## Interface
+
+The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog module cal_sar (rtl/cal_sar.sv) beside it. They are joined by code5 to code0, swap and comp, each of which passes through a kit buffer inside rx. The table gives the ports of the pair.
 
 | Port | Direction | Function |
 |---|---|---|
