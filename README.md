@@ -44,7 +44,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 22 minutes on 8 cores. `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
 
 ## Interface
 
