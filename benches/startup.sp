@@ -49,48 +49,12 @@ save i(vsense_lna1) i(vsense_lna2) i(vsense_gm) i(vsense_quad) i(vsense_lo) i(vs
 * ramp the supply
 tran 0.1n 1.2u 0 1n
 write startup.raw i(vsense_lna1) i(vsense_quad) i(vsense_lo) i(vsense_dac) i(vsense_lna2) i(vsense_gm)
-meas tran lna1_final avg i(vsense_lna1) from=1.1u to=1.2u
-meas tran quad_final avg i(vsense_quad) from=1.1u to=1.2u
-meas tran lo_final avg i(vsense_lo) from=1.1u to=1.2u
-meas tran dac_final avg i(vsense_dac) from=1.1u to=1.2u
-let lna1_out = time * (abs(i(vsense_lna1) / lna1_final - 1) gt 0.05)
-let quad_out = time * (abs(i(vsense_quad) / quad_final - 1) gt 0.05)
-let dac_out = time * (abs(i(vsense_dac) / dac_final - 1) gt 0.05)
-meas tran lna1_last max lna1_out
-meas tran quad_last max quad_out
-meas tran dac_last max dac_out
-let ramp_lna1_ma = 1000 * lna1_final
-let ramp_quad_tail_ma = 1000 * quad_final
-let ramp_lo_tail_ma = 1000 * lo_final
-let ramp_dac_unit_ua = 1e6 * dac_final
-let ramp_ptat_rough_settle_ns = 1e9 * lna1_last
-let ramp_flat_rough_settle_ns = 1e9 * (quad_last * (quad_last ge dac_last) + dac_last * (dac_last gt quad_last))
-print ramp_lna1_ma ramp_quad_tail_ma ramp_lo_tail_ma ramp_dac_unit_ua
-print ramp_ptat_rough_settle_ns ramp_flat_rough_settle_ns
 
 * release both loops from zero current with the supply up
 alterparam forced=1
 reset
 tran 0.1n 1.2u 0 1n
 write startup_forced.raw i(vsense_lna1) i(vsense_quad) i(vsense_lo) i(vsense_dac) i(vsense_lna2) i(vsense_gm)
-meas tran lna1_final avg i(vsense_lna1) from=1.1u to=1.2u
-meas tran quad_final avg i(vsense_quad) from=1.1u to=1.2u
-meas tran lo_final avg i(vsense_lo) from=1.1u to=1.2u
-meas tran dac_final avg i(vsense_dac) from=1.1u to=1.2u
-let lna1_out = time * (abs(i(vsense_lna1) / lna1_final - 1) gt 0.05)
-let quad_out = time * (abs(i(vsense_quad) / quad_final - 1) gt 0.05)
-let dac_out = time * (abs(i(vsense_dac) / dac_final - 1) gt 0.05)
-meas tran lna1_last max lna1_out
-meas tran quad_last max quad_out
-meas tran dac_last max dac_out
-let forced_lna1_ma = 1000 * lna1_final
-let forced_quad_tail_ma = 1000 * quad_final
-let forced_lo_tail_ma = 1000 * lo_final
-let forced_dac_unit_ua = 1e6 * dac_final
-let forced_ptat_rough_settle_ns = 1e9 * lna1_last
-let forced_flat_rough_settle_ns = 1e9 * (quad_last * (quad_last ge dac_last) + dac_last * (dac_last gt quad_last))
-print forced_lna1_ma forced_quad_tail_ma forced_lo_tail_ma forced_dac_unit_ua
-print forced_ptat_rough_settle_ns forced_flat_rough_settle_ns
 .endc
 
 .end
