@@ -1,6 +1,7 @@
 # yermo-vband build and benches
 
 CELLS := lna mixer_gm quad lo_buffer offset_dac comparator bias_gen
+CORE_CELLS := quad lo_buffer offset_dac comparator
 CORNER ?= tt_1v20_27
 CONFIG := signoff/vband.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -8,9 +9,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice)
+LAYOUTS := $(CORE_CELLS:%=build/layout/%.gds)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# the kit's PCells need a Python with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 COSIM := build/cosim/cal_sar.so
 
-.PHONY: all netlists cosim rx cal-mc test core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim layouts layout-plots rx cal-mc test core-lvs core-pex model sweep-p1db clean
 
 all: netlists cosim
 
@@ -52,7 +57,28 @@ test: all
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
 
-core-lvs core-pex model sweep-p1db:
+# draw a core cell from its Magic script, with the kit's PCells as devices
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/pcell.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON (or PYTHON_EXE) to a Python with the klayout module"; exit 1; }
+	@mkdir -p build/layout/devices
+	cd build/layout && KLAYOUT_PYTHON="$(KLAYOUT_PYTHON)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# check and extract the drawn core
+core-lvs: netlists layouts
+	signoff run signoff/core.toml --only drawn
+
+core-pex: netlists layouts
+	signoff extract signoff/core.toml
+
+# draw the layout pictures of the documentation
+layout-plots: layouts
+	@for cell in $(CORE_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds $$cell doc/layout_$$cell.png || exit 1; done
+
+model sweep-p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
