@@ -30,7 +30,7 @@ vsense_quad quad_emit quad_drain 0
 xmquad quad_drain vtail_q 0 0 sg13_lv_nmos w=232u l=1u ng=58 as=45.28p ad=44.08p ps=262.64u pd=254.04u
 xlo_emit vdd vdd lo_emit 0 npn13G2 Nx=4
 vsense_lo lo_emit lo_drain 0
-xmlo lo_drain vtail_lo 0 0 sg13_lv_nmos w=480u l=1u ng=120 as=92.4p ad=91.2p ps=534.2u pd=525.6u
+xmlo lo_drain vtail_lo 0 0 sg13_lv_nmos w=48u l=1u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * load vbp with one DAC unit into a node 0.22 V below the supply
 eload dac_load 0 vdd 0 0.8167

@@ -42,12 +42,12 @@ C {lab_pin.sym} 480 320 0 0 {name=l_Q10_B lab=basen}
 C {lab_pin.sym} 520 350 0 1 {name=l_Q10_E lab=emit}
 C {lab_pin.sym} 520 320 0 1 {name=l_Q10_S lab=vss}
 T {two emitters at 1 mA each} 440 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=480u l=1u ng=120 m=1 as=92.4p ad=91.2p ps=534.2u pd=525.6u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=48u l=1u ng=12 m=1 as=10.32p ad=9.12p ps=61.16u pd=52.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 290 0 1 {name=l_M1_D lab=emit}
 C {lab_pin.sym} 780 320 0 0 {name=l_M1_G lab=vtail}
 C {lab_pin.sym} 820 350 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 820 320 0 1 {name=l_M1_B lab=vss}
-T {4 mA, 60 times the vtail_lo reference} 740 370 0 0 0.15 0.15 {}
+T {0.43 mA, 6 times the vtail_lo reference: T4 resonates at the LO, so this sets about 0.18 V at the quad bases} 740 370 0 0 0.15 0.15 {}
 T {Wire loads} 200 470 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 200 580 0 0 {name=C3 model=cparasitic spiceprefix=X C=6f}
 C {lab_pin.sym} 200 550 0 1 {name=l_C3_c0 lab=outp}
