@@ -3,8 +3,9 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
-from . import benches
+from . import benches, stability
 from .measure import MeasureError
 from .raw import RawError
 
@@ -19,8 +20,10 @@ def design_current(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vband", description="Print a bench's figures as 'name = value'.")
-    parser.add_argument("bench", choices=["rx", "cal", "stress", "startup", "noise"])
+    parser.add_argument("bench", choices=["rx", "cal", "stress", "startup", "noise", "stability"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="stability: models and corner (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="stability: the cells (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--design", type=design_current, action="append", default=[], help="startup: NAME=AMPS of a sensed branch")
     args = parser.parse_args(argv)
     if not args.dir:
@@ -31,11 +34,16 @@ def main(argv=None):
             if not args.design:
                 parser.error("startup needs at least one --design NAME=AMPS")
             figures = benches.startup(args.dir, dict(args.design))
+        elif args.bench == "stability":
+            if not args.header or not args.netlist:
+                parser.error("stability needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
+            root = Path(__file__).resolve().parent.parent
+            figures = stability.run(root, args.dir, args.header, args.netlist, benches.kelvin() - 273.15)
         elif args.bench == "noise":
             figures = benches.noise_estimate(args.dir, benches.kelvin())
         else:
             figures = getattr(benches, args.bench)(args.dir)
-    except (RawError, MeasureError) as error:
+    except (RawError, MeasureError, stability.SimulationError) as error:
         print(f"vband {args.bench}: {error}", file=sys.stderr)
         return 1
 

@@ -13,7 +13,7 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in the `signoff run` of `make test` (the rx, cal, noise, s11, dac, stress and startup benches at the corners that their rows name). No layout is drawn yet, so nothing here is extracted.
+Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in the `signoff run` of `make test` (the rx, cal, noise, s11, dac, stress, startup and stability benches at the corners that their rows name). No layout is drawn yet, so nothing here is extracted.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
@@ -30,10 +30,11 @@ Every figure below comes from the schematic netlists (xschem leaf cells with est
 | Largest quad Vbc at 1.32 V | reported | 0.54 V | 0.51 V | 0.54 V | stress |
 | Bias settling after a 100 ns ramp | at most 500 ns | 173 ns | 247 ns | 141 ns | startup |
 | Bias settling from zero current | at most 500 ns | 82 ns | 154 ns | 58 ns | startup |
+| Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.3 degrees | 82.9 degrees | 60.3 degrees | stability |
 | Residual offset, worst of 20 mismatch samples | at most 8 mV | | 4.8 mV | | cal |
 | Offset before calibration, 20 mismatch samples | reported | | 4.7 to 35.4 mV | | cal |
 
-To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
+To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
 
 ## Using it
 
