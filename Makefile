@@ -8,9 +8,14 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice)
+
+CROSSED := crossed/crossed.toml
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
+CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 COSIM := build/cosim/cal_sar.so
 
-.PHONY: all netlists cosim rx cal-mc test core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
 all: netlists cosim
 
@@ -51,6 +56,14 @@ test: all
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; signoff run $$config; \
 	done
+
+# run each block's shortest bench at every crossed corner, outside CI
+# (make -j2 crossed runs two at once)
+crossed: $(CROSSED_RUNS)
+	@crossed/summary $(CROSSED_BENCHES)
+
+$(CROSSED_RUNS): all
+	@crossed/run $(word 2,$(subst -, ,$@)) $(word 3,$(subst -, ,$@))
 
 core-lvs core-pex model sweep-p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1

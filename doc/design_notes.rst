@@ -127,3 +127,18 @@ LO at the quad bases below its budget
    ``lo_base_mv``), while the swing is 156 mV and 135 mV
    (``lo_base_swing_mv``). The gain rows are met with it, so it stays as it is
    until the corners are closed, and the rx bench now prints both.
+
+Crossed corners
+---------------
+
+Noise figure above 9 dB with a slow HBT at 85 C
+   At ss_1v08_85 the noise bench gives 10.6 dB against the 9 dB row, from a
+   conversion gain of 14.5 dB (schematic). At ss_1v08_m20 the same bench gives
+   8.2 dB from 17.1 dB. The loss is in the front end, whose LNA gain falls
+   from 17.2 to 14.3 dB at nearly the same collector current (frontend bench).
+   The wcs npn13G2 at 85 C sits far below its peak fT at the LNA's current
+   density. At 2.4 mA (Nx=6) its fT is 209 GHz against 279 GHz at -20 C, and
+   it needs 4.8 mA to reach 274 GHz (hbt bench). The bias generator works as
+   designed there, and the fix (a higher current density in the LNA when hot)
+   belongs to the front end and the power budget. It is not mended yet, and
+   the figures are in doc/crossed_corners.rst.

@@ -45,7 +45,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
 
 ## Interface
 
@@ -73,8 +73,9 @@ Keep cal_en low for at least 500 ns after the supply reaches its final value, be
 | xschem | leaf cells: lna, mixer_gm, quad, lo_buffer, offset_dac, comparator, bias_gen |
 | spice | lumped coils and transformers, the front end, rx_core and rx |
 | rtl | cal_sar and its d_cosim wrapper |
-| benches | ngspice decks of the specification's rows; blocks/ holds the block bring-up benches |
+| benches | ngspice decks of the specification's rows, and channel.toml with the cells, models and benches that every configuration includes; blocks/ holds the block bring-up benches |
 | vband | Python measurements that read the raw files and print figures |
 | tests | pytest tests of the measurements, with their own input decks in tests/cases |
 | signoff | the configuration, the locked limits and the pending list |
+| crossed | the crossed-corner configuration and the scripts of `make crossed` (doc/crossed_corners.rst) |
 | doc | design review and design notes |
