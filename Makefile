@@ -15,7 +15,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 COSIM := build/cosim/cal_sar.so
 
-.PHONY: all netlists cosim layouts layout-plots rx cal-mc test core-lvs core-pex model sweep-p1db clean
+CROSSED := crossed/crossed.toml
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
+CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
+
+.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
 all: netlists cosim
 
@@ -77,6 +82,14 @@ core-pex: netlists layouts
 # draw the layout pictures of the documentation
 layout-plots: layouts
 	@for cell in $(CORE_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds $$cell doc/layout_$$cell.png || exit 1; done
+
+# run each block's shortest bench at every crossed corner, outside CI
+# (make -j2 crossed runs two at once)
+crossed: $(CROSSED_RUNS)
+	@crossed/summary $(CROSSED_BENCHES)
+
+$(CROSSED_RUNS): all
+	@crossed/run $(word 2,$(subst -, ,$@)) $(word 3,$(subst -, ,$@))
 
 model sweep-p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
