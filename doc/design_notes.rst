@@ -123,10 +123,44 @@ LO at the quad bases below its budget
    The plan budgets 0.15 V peak of LO at each quad base. The switching bench
    read 0.154 V at tt_1v20_27 as half the peak-to-peak swing, but that swing
    holds a 2 LO ripple from the emitters. The 60.9 GHz fundamental in the
-   channel is 98 mV at typical and 88 mV at ss_1v08_m20 (rx bench,
-   ``lo_base_mv``), while the swing is 156 mV and 135 mV
-   (``lo_base_swing_mv``). The gain rows are met with it, so it stays as it is
-   until the corners are closed, and the rx bench now prints both.
+   channel was 98 mV at typical and 88 mV at ss_1v08_m20 (rx bench,
+   ``lo_base_mv``), while the swing was 156 mV and 135 mV
+   (``lo_base_swing_mv``). An AC sweep of the LO path showed why: with 120 and
+   160 pH, T4 resonated with the buffer collectors and the quad bases near
+   99 GHz, so the 4 mA buffer drove a mostly inductive load. T4 is now 300 and
+   400 pH, which resonates at 61.5 GHz with the core's estimated wire loads
+   (5 fF on each LO wire in rx_core), and the LO buffer tail is cut to
+   0.43 mA to hold the fundamental near the budget. A 3 ns LO-only transient
+   gave 180, 225 and 148 mV at tt_1v20_27, ss_1v08_m20 and ff_1v32_85. In the
+   rx bench the channel gain rose from 18.6, 16.9 and 19.8 dB to 20.7, 19.1 and
+   21.8 dB at the same corners, and the power at typical fell from 24.5 to
+   19.9 mW (schematic, before the offset DAC and comparator repairs). The
+   tuned LO is larger at the slow corner, where the capacitance is high, and
+   smaller at the fast one, where the quad's base-collector junction is the
+   limit: the stress bench gives 0.571 V at ff_1v32_85 and 0.607 V at
+   ss_1v08_m20 (at 1.32 V), against 0.545 and 0.51 V before.
+
+Transient step held down by the XSPICE devices
+   The whole make test took 344 CPU minutes against 200. Its decks with the
+   SAR (rx, cal) carry XSPICE devices, and ngspice then lowers trtol from 7 to
+   1 ("Reducing trtol to 1 for xspice 'A' devices"). The time step was then set
+   by the truncation error, not by the 0.4 ps limit: a 6 ns profile of rx at
+   tt_1v20_27 took 19,197 accepted and 6,258 rejected steps (0.31 ps on
+   average, 81,315 Newton iterations), and a limit of 1 or 2 ps gave the same
+   number of accepted steps with more rejections. Device evaluation took 82 %
+   of the time. ``set xtrtol=3`` in the rx and cal decks restores a
+   truncation tolerance of 3, and the steps then sit at the 0.4 ps limit.
+   Against the 0.4 ps runs with trtol 1 (old LO design, rx at tt_1v20_27 and cal
+   sample 1 at ss_1v08_m20), it moved the gain by 0.014 dB, the offsets before
+   by 0.16 and 0.05 mV and the offsets after by 0.15 and 0.03 mV, and cut the
+   CPU time of rx from 1,532 to 975 s. Three larger settings failed. A
+   tolerance of 5 or 7 at 0.4 ps stopped at 15.02 ns with "timestep too small"
+   in the LO buffer's Q10, at a code edge, and so did 3 with reltol 2e-3. A
+   tolerance of 7 with a 0.8 ps limit ran 2.5 times faster than the old runs
+   but moved the gain by 0.14 dB and the offsets by 1.0 to 1.3 mV, because the
+   LO self-mixing offset depends on the LO phase that a 20-point cycle
+   resolves. The step stays at 0.4 ps. The decks save only the nodes that the
+   measurements read.
 
 Crossed corners
 ---------------
