@@ -128,6 +128,27 @@ LO at the quad bases below its budget
    (``lo_base_swing_mv``). The gain rows are met with it, so it stays as it is
    until the corners are closed, and the rx bench now prints both.
 
+Layout
+------
+
+Wire loads refused by LVS
+   The first LVS run of the drawn quad stopped on "the schematic holds ideal
+   elements", because the cparasitic wire loads of the schematic have nothing
+   drawn to match. The estimated loads are removed from quad and lo_buffer,
+   whose wire capacitance now comes from extraction.
+
+One centre for both pairings of the quad
+   With four single-emitter devices, the switching pairs (Q5 and Q6 on ep, Q7
+   and Q8 on en) and the collector groups (Q5 and Q7 on bbp, Q6 and Q8 on
+   bbn) cannot both be centred on one point, because the two conditions
+   together put Q6 and Q7 on the same spot. A gradient moves the output offset
+   in proportion to the distance between the centres of the collector groups,
+   so the collector groups get the common centre. The quad is drawn as one row
+   (Q5, Q8, Q6, Q7), with bbp on the outer pair and bbn on the inner pair,
+   and the switching pairs interleaved. In a 2 x 2 quad with mirror-image
+   wires, the LO and RF pairs would come in on adjacent sides. The row takes
+   the LO from the south and the RF from the north.
+
 Crossed corners
 ---------------
 

@@ -48,24 +48,3 @@ C {lab_pin.sym} 780 320 0 0 {name=l_M1_G lab=vtail}
 C {lab_pin.sym} 820 350 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 820 320 0 1 {name=l_M1_B lab=vss}
 T {0.43 mA, 6 times the vtail_lo reference: T4 resonates at the LO, so this sets about 0.18 V at the quad bases} 740 370 0 0 0.15 0.15 {}
-T {Wire loads} 200 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 580 0 0 {name=C3 model=cparasitic spiceprefix=X C=6f}
-C {lab_pin.sym} 200 550 0 1 {name=l_C3_c0 lab=outp}
-C {lab_pin.sym} 200 610 0 1 {name=l_C3_c1 lab=vss}
-T {collector to T4 primary} 140 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 580 0 0 {name=C4 model=cparasitic spiceprefix=X C=6f}
-C {lab_pin.sym} 500 550 0 1 {name=l_C4_c0 lab=outn}
-C {lab_pin.sym} 500 610 0 1 {name=l_C4_c1 lab=vss}
-T {collector to T4 primary} 440 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 580 0 0 {name=C5 model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 800 550 0 1 {name=l_C5_c0 lab=basep}
-C {lab_pin.sym} 800 610 0 1 {name=l_C5_c1 lab=vss}
-T {base strap} 740 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 580 0 0 {name=C6 model=cparasitic spiceprefix=X C=3f}
-C {lab_pin.sym} 1100 550 0 1 {name=l_C6_c0 lab=basen}
-C {lab_pin.sym} 1100 610 0 1 {name=l_C6_c1 lab=vss}
-T {base strap} 1040 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 580 0 0 {name=C7 model=cparasitic spiceprefix=X C=5f}
-C {lab_pin.sym} 1400 550 0 1 {name=l_C7_c0 lab=emit}
-C {lab_pin.sym} 1400 610 0 1 {name=l_C7_c1 lab=vss}
-T {emitter to tail} 1340 630 0 0 0.15 0.15 {}

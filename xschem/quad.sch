@@ -41,46 +41,17 @@ C {lab_pin.sym} 1120 90 0 1 {name=l_Q8_E lab=en}
 C {lab_pin.sym} 1120 60 0 1 {name=l_Q8_S lab=vss}
 T {one emitter at 0.5 mA} 1040 110 0 0 0.15 0.15 {}
 T {Loads and tail} 200 210 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=R1 model=rppd spiceprefix=X w=4u l=4.353u m=1 b=0 body=vss}
+C {sg13g2_pr/rppd.sym} 200 320 0 0 {name=R1 model=rppd spiceprefix=X w=4u l=4.355u m=1 b=0 body=vss}
 C {lab_pin.sym} 200 290 0 1 {name=l_R1_P lab=vdd}
 C {lab_pin.sym} 200 350 0 1 {name=l_R1_M lab=bbp}
-T {R_L 300 ohm, drop 0.15 to 0.30 V at any code} 140 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 500 320 0 0 {name=R2 model=rppd spiceprefix=X w=4u l=4.353u m=1 b=0 body=vss}
+T {R_L 300 ohm, drop 0.15 to 0.30 V at any code, l on the 5 nm grid} 140 370 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 500 320 0 0 {name=R2 model=rppd spiceprefix=X w=4u l=4.355u m=1 b=0 body=vss}
 C {lab_pin.sym} 500 290 0 1 {name=l_R2_P lab=vdd}
 C {lab_pin.sym} 500 350 0 1 {name=l_R2_M lab=bbn}
-T {R_L 300 ohm, drop 0.15 to 0.30 V at any code} 440 370 0 0 0.15 0.15 {}
+T {R_L 300 ohm, drop 0.15 to 0.30 V at any code, l on the 5 nm grid} 440 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=M1 model=sg13_lv_nmos spiceprefix=X w=232u l=1u ng=58 m=1 as=45.28p ad=44.08p ps=262.64u pd=254.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 290 0 1 {name=l_M1_D lab=tap}
 C {lab_pin.sym} 780 320 0 0 {name=l_M1_G lab=vtail}
 C {lab_pin.sym} 820 350 0 1 {name=l_M1_S lab=vss}
 C {lab_pin.sym} 820 320 0 1 {name=l_M1_B lab=vss}
 T {2 mA, 29 times the vtail_q reference, long L against DIBL} 740 370 0 0 0.15 0.15 {}
-T {Wire loads} 200 470 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 580 0 0 {name=C1 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 200 550 0 1 {name=l_C1_c0 lab=bbp}
-C {lab_pin.sym} 200 610 0 1 {name=l_C1_c1 lab=vss}
-T {load, DAC and comparator taps} 140 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 580 0 0 {name=C2 model=cparasitic spiceprefix=X C=15f}
-C {lab_pin.sym} 500 550 0 1 {name=l_C2_c0 lab=bbn}
-C {lab_pin.sym} 500 610 0 1 {name=l_C2_c1 lab=vss}
-T {load, DAC and comparator taps} 440 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 580 0 0 {name=C3 model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 800 550 0 1 {name=l_C3_c0 lab=ep}
-C {lab_pin.sym} 800 610 0 1 {name=l_C3_c1 lab=vss}
-T {short emitter strap} 740 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 580 0 0 {name=C4 model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 1100 550 0 1 {name=l_C4_c0 lab=en}
-C {lab_pin.sym} 1100 610 0 1 {name=l_C4_c1 lab=vss}
-T {short emitter strap} 1040 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 580 0 0 {name=C5 model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 1400 550 0 1 {name=l_C5_c0 lab=lop}
-C {lab_pin.sym} 1400 610 0 1 {name=l_C5_c1 lab=vss}
-T {base strap to T4} 1340 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1700 580 0 0 {name=C6 model=cparasitic spiceprefix=X C=4f}
-C {lab_pin.sym} 1700 550 0 1 {name=l_C6_c0 lab=lon}
-C {lab_pin.sym} 1700 610 0 1 {name=l_C6_c1 lab=vss}
-T {base strap to T4} 1640 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 200 840 0 0 {name=C7 model=cparasitic spiceprefix=X C=6f}
-C {lab_pin.sym} 200 810 0 1 {name=l_C7_c0 lab=tap}
-C {lab_pin.sym} 200 870 0 1 {name=l_C7_c1 lab=vss}
-T {tail drain to T3 tap} 140 890 0 0 0.15 0.15 {}
