@@ -149,6 +149,15 @@ One centre for both pairings of the quad
    wires, the LO and RF pairs would come in on adjacent sides. The row takes
    the LO from the south and the RF from the north.
 
+LO at the quad bases with the drawn cells
+   The 60.9 GHz fundamental at each quad base is 126 mV with the extracted
+   quad and lo_buffer (rx bench, tt_1v20_27, the other cells schematic),
+   against 179 mV with the estimated loads of their schematics. The gain stays
+   at 20.7 dB. T4 was tuned with the estimated loads, and the extracted wiring
+   is lighter (2.0 fF against 4 fF on each quad base, 2.5 fF against 6 fF on
+   each buffer collector). T4 must be tuned again once vband.toml simulates
+   the drawn cells. It is not mended yet.
+
 Crossed corners
 ---------------
 
