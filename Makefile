@@ -2,6 +2,8 @@
 
 CELLS := lna mixer_gm quad lo_buffer offset_dac comparator bias_gen
 CORE_CELLS := quad lo_buffer offset_dac comparator
+# core cells that have a layout script
+DRAWN := $(sort $(notdir $(basename $(wildcard layout/*.tcl))))
 CORNER ?= tt_1v20_27
 CONFIG := signoff/vband.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,7 +11,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice)
-LAYOUTS := $(CORE_CELLS:%=build/layout/%.gds)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the kit's PCells need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
@@ -22,7 +24,7 @@ CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench
 
 .PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
-all: netlists cosim
+all: netlists cosim core-pex
 
 netlists: $(NETLISTS)
 
@@ -77,11 +79,12 @@ core-lvs: netlists layouts
 	signoff run signoff/core.toml --only drawn
 
 core-pex: netlists layouts
-	signoff extract signoff/core.toml
+	signoff extract signoff/core.toml $(DRAWN)
+	@for cell in $(DRAWN); do $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 # draw the layout pictures of the documentation
 layout-plots: layouts
-	@for cell in $(CORE_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds $$cell doc/layout_$$cell.png || exit 1; done
+	@for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/plot.py build/layout/$$cell.gds $$cell doc/layout_$$cell.png || exit 1; done
 
 # run each block's shortest bench at every crossed corner, outside CI
 # (make -j2 crossed runs two at once)
