@@ -20,7 +20,7 @@ idac vbp 0 {i_dac}
 xt3 vdd vdd vdd ep tap en xfmr_ct lp=165p ls=390p
 
 * LO buffer collectors and quad bases at vdd through T4, inputs terminated
-xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=300p ls=400p
+xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=400p ls=400p
 rlo_inp lo_inp 0 50
 rlo_inn lo_inn 0 50
 

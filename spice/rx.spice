@@ -13,7 +13,7 @@ xfe rf_in ep en tap bias1 bias2 bias_gm vdd vss frontend
 
 * LO to the quad bases, both centre taps at vdd
 * resonates with the buffer collectors, the quad bases and their wires near 61 GHz
-xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=300p ls=400p
+xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=400p ls=400p
 
 * drawn core
 xcore ep en tap lo_p lo_n lo_outp lo_outn lop lon bb_p bb_n

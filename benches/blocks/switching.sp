@@ -16,7 +16,7 @@ vlon lo_src_n 0 sin(0 {lo_emf} {lo_freq} 0 0 180)
 rlop lo_src_p lo_inp 50
 rlon lo_src_n lo_inn 50
 xlo lo_inp lo_inn lo_outp lo_outn vtail_lo vdd 0 lo_buffer
-xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=300p ls=400p
+xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=400p ls=400p
 
 * stand in for the Gm stage with RF current into the T3 primary
 irf rf_p rf_n sin(0 {rf_peak} {rf_freq})
