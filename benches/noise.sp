@@ -29,6 +29,12 @@ alter vbb acmag=1
 noise v(bb_p,bb_n) vbb lin 1 100e6 100e6
 write noise_core.raw onoise_spectrum
 
+* the same at 10 kHz and 1 MHz, where flicker noise adds to it, at 10 kHz with each device's share
+noise v(bb_p,bb_n) vbb lin 1 10e3 10e3 1
+write noise_core_10khz.raw
+noise v(bb_p,bb_n) vbb lin 1 1e6 1e6
+write noise_core_1mhz.raw onoise_spectrum
+
 * conversion gain over one IF period after 2 ns of settling
 save v(bb_p) v(bb_n) v(rf_emf)
 tran 0.4p 12n 0 0.4p

@@ -30,11 +30,11 @@ def run_case(tmp_path):
 
 
 def write_raw(path, plots):
-    """An ASCII raw file of transient plots, each a dict of arrays with 'time' first."""
+    """An ASCII raw file of real plots, each a dict of arrays with its scale ('time', 'frequency') first."""
     lines = []
     for plot in plots:
         names = list(plot)
-        count = len(plot["time"])
+        count = len(plot[names[0]])
         lines += ["Title: test case", "Plotname: Transient Analysis", "Flags: real",
                   f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
         lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]

@@ -12,6 +12,7 @@ IF_HZ = 100e6
 RF_HZ = 61e9
 LO_HZ = 60.9e9
 CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
+NOISE_GROUPS = [("dac", "xrx.xcore.xdac."), ("quad_loads", "xrx.xcore.xquad.xr"), ("quad", "xrx.xcore.xquad."), ("bias", "xrx.xbias.")]
 
 
 def _calibration(plot, figures):
@@ -106,7 +107,12 @@ def startup(folder, design):
 
 
 def noise_estimate(folder, kelvin):
-    """DSB noise figure from the front end's .noise, the core's .noise and a short conversion transient."""
+    """DSB noise figure from the front end's .noise, the core's .noise and a short conversion transient.
+
+    The core's output noise at 100 MHz gives nf_dsb_db. Its output noise at
+    10 kHz and 1 MHz, referred with the same front-end factor and conversion
+    gain, gives the estimates where flicker noise adds to it.
+    """
     folder = Path(folder)
     front = raw.last(folder / "noise_frontend.raw")
     core = raw.last(folder / "noise_core.raw")
@@ -123,13 +129,70 @@ def noise_estimate(folder, kelvin):
     tone, _ = measure.tones(t, tran["v(rf_emf)"], [RF_HZ, LO_HZ], start, stop)
     gain = output / tone
     factor, core_term = noise.dsb_estimate(frontend_factor, core_density, gain)
-    return {
+    figures = {
         "nf_frontend_db": noise.db(frontend_factor),
         "core_noise_nv": core_density ** 0.5 * 1e9,
         "conversion_gain_db": measure.gain_db(output, tone / 2),
         "core_term": core_term,
         "nf_dsb_db": noise.db(factor),
     }
+    for label, frequency in (("10khz", 10e3), ("1mhz", 1e6)):
+        spectrum = raw.last(folder / f"noise_core_{label}.raw")
+        density = noise.density_at(spectrum["frequency"], spectrum["onoise_spectrum"], frequency)
+        factor, term = noise.dsb_estimate(frontend_factor, density, gain)
+        figures[f"core_noise_{label}_nv"] = density ** 0.5 * 1e9
+        figures[f"core_term_{label}"] = term
+        figures[f"nf_dsb_{label}_db"] = noise.db(factor)
+        if label == "10khz":
+            for group, share in noise.shares(noise.contributions(spectrum), NOISE_GROUPS).items():
+                figures[f"noise_10khz_{group}_pct"] = share
+    return figures
+
+
+def dacstep(folder):
+    """DAC error at the comparator's sampling edge after each code step, in LSB of the DAC's own step."""
+    folder = Path(folder)
+    levels = {}
+    for plot in raw.read(folder / "dacstep_op.raw"):
+        threshold = float(plot["v(vdd)"][0]) / 2
+        code = measure.word([0.0], [plot[name] for name in CODE_BITS], 0.0, threshold)
+        levels[code] = float(plot["v(bb_p)"][0] - plot["v(bb_n)"][0])
+    if 0 not in levels or 63 not in levels:
+        raise MeasureError(f"dacstep_op.raw holds codes {sorted(levels)}, not both 0 and 63")
+    lsb = (levels[63] - levels[0]) / 63
+    if not lsb > 0:
+        raise MeasureError(f"the DAC step is {lsb * 1e3:g} mV, so a higher code does not raise bb_p - bb_n")
+
+    tran = raw.last(folder / "dacstep.raw")
+    t = tran["time"]
+    threshold = measure.mean(t, tran["v(vdd)"], t[0], t[-1]) / 2
+    differential = tran["v(bb_p)"] - tran["v(bb_n)"]
+    bits = [tran[name] for name in CODE_BITS]
+    figures, errors = {}, {}
+    for edge in measure.crossings(t, tran["v(clk)"], threshold):
+        if edge - 0.2e-9 < t[0] or edge + 0.5e-9 > t[-1]:
+            continue
+        before = measure.word(t, bits, edge - 0.2e-9, threshold)
+        after = measure.word(t, bits, edge + 0.5e-9, threshold)
+        if before == after:
+            continue
+        if after not in levels:
+            raise MeasureError(f"no settled level of code {after} in dacstep_op.raw")
+        sample = measure.first_crossing(t, tran["v(xrx.clk_a)"], threshold, after=edge, rising=False, name="buffered clock")
+        error = float(np.interp(sample, t, differential)) - levels[after]
+        step = f"{before}_to_{after}"
+        errors[step] = abs(error) / lsb
+        figures[f"sample_delay_{step}_ns"] = (sample - edge) * 1e9
+        figures[f"error_{step}_mv"] = error * 1e3
+    if not errors:
+        raise MeasureError("the code word never changes at a rising clock edge in dacstep.raw")
+    worst, error_lsb = measure.worst(errors)
+    figures["lsb_mv"] = lsb * 1e3
+    figures["span_mv"] = lsb * 63 / 2 * 1e3
+    figures["worst_step"] = worst
+    figures["error_mv"] = abs(figures[f"error_{worst}_mv"])
+    figures["error_lsb"] = error_lsb
+    return figures
 
 
 def kelvin():
