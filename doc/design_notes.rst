@@ -127,3 +127,87 @@ LO at the quad bases below its budget
    ``lo_base_mv``), while the swing is 156 mV and 135 mV
    (``lo_base_swing_mv``). The gain rows are met with it, so it stays as it is
    until the corners are closed, and the rx bench now prints both.
+
+Offset DAC
+----------
+
+Switches that broke before they made
+   The bbp switches were driven through local inverters and the bbn switches
+   straight from the kit buffers, whose edges took 0.65 ns on a 48 um switch
+   gate. While both switches of a bit were off, its source node rose by up to
+   0.11 V and then emptied into bbp. Stepping the code from 31 to 32 and back
+   left 21.1 and 9.0 mV of error at the comparator's sampling edge, 6.5 LSB
+   (dacstep bench, ss_1v08_m20, schematic). Each switch pair is now driven by a
+   cross-coupled pair with ratioed loads: a gate is pulled down at once, and
+   the other gate is lifted only once it is low, so the switch that turns on
+   conducts before the other turns off. A pass gate gives the code the delay of
+   the inverter that makes its complement. The error is now 0.09 LSB at
+   ss_1v08_m20, 0.06 LSB at tt_1v20_27 and 0.05 LSB at ff_1v32_85.
+
+Cross-coupled NOR gates too slow to turn a switch off
+   The first make-before-break drive was a pair of cross-coupled NOR gates.
+   Their two series PMOS lifted the 48 um gate in 0.6 ns at ss_1v08_m20, so
+   bit 5 still fed bbp late in the settling time and the error was 0.52 LSB
+   (dacstep bench). The ratioed pair lifts a gate through one PMOS.
+
+Driver pull-downs that could not win
+   With loads and pull-downs of nearly equal width, the driver of bit 0 held
+   its gate near mid-rail for 0.3 ns. Every pull-down is now at least twice as
+   wide as its load.
+
+Drivers that slowed the kit buffers
+   Wider drivers loaded the kit buffers, whose rising edge is slower than their
+   falling one, so bit 5 switched up to 0.1 ns after bits 0 to 4 in one
+   direction and the error reached 0.73 LSB at ss_1v08_m20 (dacstep bench).
+   The drivers are now the smallest that switch a gate in about 0.2 ns.
+
+Flicker noise of the DAC units
+   At 10 kHz the DAC carried 49 % of the core's 16.0 nV/sqrt(Hz) at
+   tt_1v20_27, nearly all of it flicker noise of the 40u/1u units, and the
+   estimate was 10.3 dB. Each unit is now 30u/2u over an rppd of 4 kohm. The
+   drain noise current falls from gm^2 Svg to Svg / (1/gm + R)^2, and the
+   longer channel lowers Svg. Both the PSP and the rppd models give flicker
+   noise in .noise, but the rppd carries too little current for its flicker to
+   matter. The DAC's output noise at 10 kHz fell by 7 dB, to 16 % of 12.5
+   nV/sqrt(Hz), and the estimate is 8.7 dB (noise bench, tt_1v20_27,
+   schematic). Weak inversion was not kept, because it maximises gm/I. The
+   rppd takes 30 mV of the 0.15 V that the source, resistor and switch share
+   at ss_1v08_m20, code 63, where bit 5 now sits 17 mV into triode and its
+   current is 2.2 % below its value at code 32.
+
+Unit current 10 % high with a 16 to 16 reference
+   The degenerated units need their own gate line, made by MR1, a copy of the
+   bias generator's DAC reference, and MR4, a degenerated diode. MR1 runs at
+   0.66 to 0.96 V against 0.31 to 0.46 V in the bias generator, and MR4 at
+   0.39 to 0.51 V against 0.1 to 0.2 V in the units, so with 16 units on either
+   side I_u came out 10 % high and the load drop at code 63 fell by 6 to 12 mV.
+   MR1 now has 15 units against the 16 of MR4.
+
+Operating point at code 63 at the fast corner
+   The dacstep bench's operating point at code 63 did not converge at
+   ff_1v32_85, and the npn13G2 thermal nodes went to NaN. The bench runs with
+   method=gear and reltol=1e-4.
+
+Noise spectrum written from the wrong plot
+   A swept .noise leaves its integrated-noise plot current, so writing
+   onoise_spectrum after it failed. The noise bench runs one frequency per
+   analysis.
+
+Noise figure at 10 kHz at the slow corner
+   The estimate at 10 kHz is 9.7 dB at ss_1v08_m20 against 9 dB (noise bench,
+   schematic). Of the core's 12.1 nV/sqrt(Hz) there, the quad's HBTs carry
+   56 %, nearly all of it white, its rppd loads 25 %, nearly all flicker, and
+   the DAC 16 %. Without any DAC noise the estimate would still be 9.1 dB. With
+   loads three times as wide and long (the same 300 ohm) it would be 9.0 dB,
+   and with such loads and half the DAC's present noise 8.7 dB (.noise of the
+   same core, schematic). The loads are the quad's, so the row stands on the
+   pending list.
+
+Noise away from mid-scale
+   At code 32 the noise that the DAC's units share through their gate line
+   cancels, because 32 units feed bbp and 31 feed bbn. At other codes it adds
+   in proportion to 2 code - 63. At code 44 the core's output noise at 10 kHz
+   is 48.3 nV/sqrt(Hz) against 12.5 at code 32 (tt_1v20_27, schematic), 89 %
+   of it flicker noise of the bias generator's tail reference (M7, M16, M17,
+   M1, M15, M21) reaching the DAC through vbp, and 3 % from MR1. The first cut
+   gave 48.6 nV/sqrt(Hz) there. The noise bench reads code 32 alone.
