@@ -50,7 +50,7 @@ T {Each unit is 30u/2u over an rppd of 4 kohm (I_u R near 30 mV). Against the fi
 T {This cuts the DAC's output noise at 10 kHz by 7 dB, from 49 % to 17 % of the channel's (noise bench, tt_1v20_27, schematic). The rppd adds less than a tenth of the unit's noise.} 200 -230 0 0 0.2 0.2 {}
 T {Weak inversion maximises gm/I, so the units are not made wider. The rppd takes 30 mV of the 0.15 V that source, resistor and switch share at ss_1v08_m20, code 63.} 200 -200 0 0 0.2 0.2 {}
 T {Bit 5} 200 -50 0 0 0.3 0.3 {}
-T {A set bit steers its current to bbp, so a higher code raises bbp - bbn. The gate drivers are a cross-coupled pair with ratioed loads: the falling gate is pulled down at once, and the rising gate is lifted only once the other is low, so the switch turning on conducts before the other turns off.} 200 -20 0 0 0.2 0.2 {}
+T {A set bit steers its current to bbp, so a higher code raises bbp - bbn. The gate drivers are a cross-coupled pair with ratioed loads: the falling gate is pulled down at once, and the rising gate is lifted only once the other is low, so the switch turning on conducts before the other turns off. Bits 5 to 3 give the code a pass gate with the delay of the inverter that makes its complement. Bits 2 to 0 carry 7 units and go without it.} 200 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=R5 model=rppd spiceprefix=X w=64u l=30.5u m=1 b=0 body=vss}
 C {lab_pin.sym} 200 30 0 1 {name=l_R5_P lab=vdd}
 C {lab_pin.sym} 200 90 0 1 {name=l_R5_M lab=degen5}
@@ -298,18 +298,6 @@ C {lab_pin.sym} 1680 840 0 0 {name=l_M24_G lab=code2}
 C {lab_pin.sym} 1720 870 0 1 {name=l_M24_S lab=vss}
 C {lab_pin.sym} 1720 840 0 1 {name=l_M24_B lab=vss}
 T {input inverter} 1640 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 840 0 0 {name=M29 model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3220 810 0 1 {name=l_M29_D lab=code2_d}
-C {lab_pin.sym} 3180 840 0 0 {name=l_M29_G lab=vdd}
-C {lab_pin.sym} 3220 870 0 1 {name=l_M29_S lab=code2}
-C {lab_pin.sym} 3220 840 0 1 {name=l_M29_B lab=vss}
-T {pass gate, delays code as the inverter does} 3140 890 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 840 0 0 {name=M2A model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 810 0 1 {name=l_M2A_S lab=code2}
-C {lab_pin.sym} 3480 840 0 0 {name=l_M2A_G lab=vss}
-C {lab_pin.sym} 3520 870 0 1 {name=l_M2A_D lab=code2_d}
-C {lab_pin.sym} 3520 840 0 1 {name=l_M2A_B lab=vdd}
-T {pass gate, delays code as the inverter does} 3440 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 840 0 0 {name=M25 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 810 0 1 {name=l_M25_S lab=vdd}
 C {lab_pin.sym} 1980 840 0 0 {name=l_M25_G lab=drive_n2}
@@ -318,7 +306,7 @@ C {lab_pin.sym} 2020 840 0 1 {name=l_M25_B lab=vdd}
 T {load, lifts drive_p only once drive_n is low} 1940 890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 840 0 0 {name=M26 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2320 810 0 1 {name=l_M26_D lab=drive_p2}
-C {lab_pin.sym} 2280 840 0 0 {name=l_M26_G lab=code2_d}
+C {lab_pin.sym} 2280 840 0 0 {name=l_M26_G lab=code2}
 C {lab_pin.sym} 2320 870 0 1 {name=l_M26_S lab=vss}
 C {lab_pin.sym} 2320 840 0 1 {name=l_M26_B lab=vss}
 T {pull-down, overrides the load} 2240 890 0 0 0.15 0.15 {}
@@ -369,18 +357,6 @@ C {lab_pin.sym} 1680 1100 0 0 {name=l_M14_G lab=code1}
 C {lab_pin.sym} 1720 1130 0 1 {name=l_M14_S lab=vss}
 C {lab_pin.sym} 1720 1100 0 1 {name=l_M14_B lab=vss}
 T {input inverter} 1640 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1100 0 0 {name=M19 model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3220 1070 0 1 {name=l_M19_D lab=code1_d}
-C {lab_pin.sym} 3180 1100 0 0 {name=l_M19_G lab=vdd}
-C {lab_pin.sym} 3220 1130 0 1 {name=l_M19_S lab=code1}
-C {lab_pin.sym} 3220 1100 0 1 {name=l_M19_B lab=vss}
-T {pass gate, delays code as the inverter does} 3140 1150 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1100 0 0 {name=M1A model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 1070 0 1 {name=l_M1A_S lab=code1}
-C {lab_pin.sym} 3480 1100 0 0 {name=l_M1A_G lab=vss}
-C {lab_pin.sym} 3520 1130 0 1 {name=l_M1A_D lab=code1_d}
-C {lab_pin.sym} 3520 1100 0 1 {name=l_M1A_B lab=vdd}
-T {pass gate, delays code as the inverter does} 3440 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1100 0 0 {name=M15 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 1070 0 1 {name=l_M15_S lab=vdd}
 C {lab_pin.sym} 1980 1100 0 0 {name=l_M15_G lab=drive_n1}
@@ -389,7 +365,7 @@ C {lab_pin.sym} 2020 1100 0 1 {name=l_M15_B lab=vdd}
 T {load, lifts drive_p only once drive_n is low} 1940 1150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1100 0 0 {name=M16 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2320 1070 0 1 {name=l_M16_D lab=drive_p1}
-C {lab_pin.sym} 2280 1100 0 0 {name=l_M16_G lab=code1_d}
+C {lab_pin.sym} 2280 1100 0 0 {name=l_M16_G lab=code1}
 C {lab_pin.sym} 2320 1130 0 1 {name=l_M16_S lab=vss}
 C {lab_pin.sym} 2320 1100 0 1 {name=l_M16_B lab=vss}
 T {pull-down, overrides the load} 2240 1150 0 0 0.15 0.15 {}
@@ -440,18 +416,6 @@ C {lab_pin.sym} 1680 1360 0 0 {name=l_M04_G lab=code0}
 C {lab_pin.sym} 1720 1390 0 1 {name=l_M04_S lab=vss}
 C {lab_pin.sym} 1720 1360 0 1 {name=l_M04_B lab=vss}
 T {input inverter} 1640 1410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1360 0 0 {name=M09 model=sg13_lv_nmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3220 1330 0 1 {name=l_M09_D lab=code0_d}
-C {lab_pin.sym} 3180 1360 0 0 {name=l_M09_G lab=vdd}
-C {lab_pin.sym} 3220 1390 0 1 {name=l_M09_S lab=code0}
-C {lab_pin.sym} 3220 1360 0 1 {name=l_M09_B lab=vss}
-T {pass gate, delays code as the inverter does} 3140 1410 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1360 0 0 {name=M0A model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 3520 1330 0 1 {name=l_M0A_S lab=code0}
-C {lab_pin.sym} 3480 1360 0 0 {name=l_M0A_G lab=vss}
-C {lab_pin.sym} 3520 1390 0 1 {name=l_M0A_D lab=code0_d}
-C {lab_pin.sym} 3520 1360 0 1 {name=l_M0A_B lab=vdd}
-T {pass gate, delays code as the inverter does} 3440 1410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1360 0 0 {name=M05 model=sg13_lv_pmos spiceprefix=X w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2020 1330 0 1 {name=l_M05_S lab=vdd}
 C {lab_pin.sym} 1980 1360 0 0 {name=l_M05_G lab=drive_n0}
@@ -460,7 +424,7 @@ C {lab_pin.sym} 2020 1360 0 1 {name=l_M05_B lab=vdd}
 T {load, lifts drive_p only once drive_n is low} 1940 1410 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1360 0 0 {name=M06 model=sg13_lv_nmos spiceprefix=X w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2320 1330 0 1 {name=l_M06_D lab=drive_p0}
-C {lab_pin.sym} 2280 1360 0 0 {name=l_M06_G lab=code0_d}
+C {lab_pin.sym} 2280 1360 0 0 {name=l_M06_G lab=code0}
 C {lab_pin.sym} 2320 1390 0 1 {name=l_M06_S lab=vss}
 C {lab_pin.sym} 2320 1360 0 1 {name=l_M06_B lab=vss}
 T {pull-down, overrides the load} 2240 1410 0 0 0.15 0.15 {}
