@@ -140,9 +140,11 @@ Switches that broke before they made
    (dacstep bench, ss_1v08_m20, schematic). Each switch pair is now driven by a
    cross-coupled pair with ratioed loads: a gate is pulled down at once, and
    the other gate is lifted only once it is low, so the switch that turns on
-   conducts before the other turns off. A pass gate gives the code the delay of
-   the inverter that makes its complement. The error is now 0.09 LSB at
-   ss_1v08_m20, 0.06 LSB at tt_1v20_27 and 0.05 LSB at ff_1v32_85.
+   conducts before the other turns off. In bits 5 to 3 a pass gate gives the
+   code the delay of the inverter that makes its complement. Through every
+   transition one gate of each pair stays below 0.16 V, and a source node
+   rises by at most 12 mV. The error is now 0.09 LSB at ss_1v08_m20, 0.05 LSB
+   at tt_1v20_27 and 0.04 LSB at ff_1v32_85.
 
 Cross-coupled NOR gates too slow to turn a switch off
    The first make-before-break drive was a pair of cross-coupled NOR gates.
@@ -160,6 +162,21 @@ Drivers that slowed the kit buffers
    falling one, so bit 5 switched up to 0.1 ns after bits 0 to 4 in one
    direction and the error reached 0.73 LSB at ss_1v08_m20 (dacstep bench).
    The drivers are now the smallest that switch a gate in about 0.2 ns.
+
+A complement passed from the code itself
+   To save devices, bits 0 to 2 once pulled drive_n down through an NMOS with
+   its gate at vdd onto a low code. A rising code then lifted drive_n through
+   the same NMOS before drive_p had fallen, so both switches of bit 0 were
+   nearly off and its source node rose by 22 mV (dacstep bench, ss_1v08_m20).
+   Those bits now keep their inverter, and only the pass gate is left out.
+
+Simulation time of the drivers
+   The drivers and the local reference add 34 MOS to the DAC, and the
+   degeneration 7 rppd. With the LO running, 3 ns of the channel took 77 s of
+   CPU time against 60 s with the first cut, and 75 s with the rppd shorted,
+   so nearly all of the cost is the MOS count. The rx bench took 1740 s against
+   1250 s at ss_1v08_m20 (schematic, on a loaded machine). The pass gates of
+   bits 0 to 2 were left out for this reason.
 
 Flicker noise of the DAC units
    At 10 kHz the DAC carried 49 % of the core's 16.0 nV/sqrt(Hz) at
