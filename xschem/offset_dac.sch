@@ -47,7 +47,7 @@ C {lab_pin.sym} 1420 -560 0 1 {name=l_MR4_B lab=vdd}
 T {diode of 16 units, sets the unit gate line} 1340 -510 0 0 0.15 0.15 {}
 T {Unit sources} 200 -290 0 0 0.3 0.3 {}
 T {Each unit is 30u/2u over an rppd of 4 kohm (I_u R near 30 mV). Against the first cut's 40u/1u unit, the drain noise current falls from gm^2 Svg to Svg / (1/gm + R)^2, and Svg falls with the longer channel.} 200 -260 0 0 0.2 0.2 {}
-T {This cuts the DAC's output noise at 10 kHz by 7 dB, from 49 % to 17 % of the channel's (noise bench, tt_1v20_27, schematic). The rppd adds less than a tenth of the unit's noise.} 200 -230 0 0 0.2 0.2 {}
+T {This cuts the DAC's output noise at 10 kHz by 7 dB, from 49 % to 16 % of the core's output noise (noise bench, tt_1v20_27, schematic). The rppd adds less than a tenth of the unit's noise.} 200 -230 0 0 0.2 0.2 {}
 T {Weak inversion maximises gm/I, so the units are not made wider. The rppd takes 30 mV of the 0.15 V that source, resistor and switch share at ss_1v08_m20, code 63.} 200 -200 0 0 0.2 0.2 {}
 T {Bit 5} 200 -50 0 0 0.3 0.3 {}
 T {A set bit steers its current to bbp, so a higher code raises bbp - bbn. The gate drivers are a cross-coupled pair with ratioed loads: the falling gate is pulled down at once, and the rising gate is lifted only once the other is low, so the switch turning on conducts before the other turns off. Bits 5 to 3 give the code a pass gate with the delay of the inverter that makes its complement. Bits 2 to 0 carry 7 units and go without it.} 200 -20 0 0 0.2 0.2 {}
