@@ -4,11 +4,16 @@
 vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
 ven cal_en 0 pwl(0 0 6n 0 6.05n {vdd} 36n {vdd} 36.05n 0)
 
-* SAR and its bridges, all at 10 ps: the 1 ns default would eat half a clock
-abridge [clk rst_n cal_en comp] [dclk drst den dcomp] to_logic
+* SAR and its bridges, all at 10 ps: the 1 ns default would eat half a clock.
+* The SAR takes the buffered clock from rx, the same edge that the comparator sees.
+abridge [clk_buf rst_n cal_en comp] [dclk drst den dcomp] to_logic
 asar [dclk drst den dcomp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] sar
 aout [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] [code5 code4 code3 code2 code1 code0 swap cal_done] to_analog
 .model sar d_cosim simulation="$ROOT/build/cosim/cal_sar.so" delay=10p
 .model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 rdone cal_done 0 1meg
+
+* load clk_buf and comp with kit buffer inputs in place of the SAR's clock tree and comp flop
+xsarclk sar_clk clk_buf vdd 0 sg13g2_buf_1
+xsarcomp sar_comp comp vdd 0 sg13g2_buf_1

@@ -31,4 +31,4 @@ rclk clk_emf clk 50
 cclk clk 0 5f
 
 * channel
-xrx rf_in lo_p lo_n bb_p bb_n clk code5 code4 code3 code2 code1 code0 swap comp vdd 0 rx
+xrx rf_in lo_p lo_n bb_p bb_n clk clk_buf code5 code4 code3 code2 code1 code0 swap comp vdd 0 rx
