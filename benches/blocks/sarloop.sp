@@ -2,10 +2,14 @@ comparator and calibration SAR in a loop around an offset stand-in
 
 vsup vdd 0 {vdd}
 
-* Clock at 500 MHz, rising at odd ns with 50 ps edges, 100 ohm into a kit buffer
+* Clock at 500 MHz, rising at odd ns with 50 ps edges, 100 ohm into the kit
+* buffer that rx uses. The comparator and the SAR both take its output.
 vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 rclk clk_src clk_drv 100
-xbufclk clk clk_drv vdd 0 sg13g2_buf_1
+xbufclk clk clk_drv vdd 0 sg13g2_buf_4
+
+* Bias the comparator's preamplifier from the channel's own bias generator
+xbias bias1 bias2 bias_gm vtail_lo vtail_q vbp vdd 0 bias_gen
 
 * Run three calibrations 50 ns apart, each with rst_n low for 2 ns and cal_en
 * high from 6 ns to 40 ns, then low to show that the code holds
@@ -56,7 +60,7 @@ cbbp bbp 0 100f
 rsrcn srcn bbn 200
 cbbn bbn 0 100f
 
-xcomp bbp bbn swap clk comp vdd 0 comparator
+xcomp bbp bbn swap clk comp vtail_q vdd 0 comparator
 
 .options method=gear reltol=1e-4
 
