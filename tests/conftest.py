@@ -30,12 +30,13 @@ def run_case(tmp_path):
 
 
 def write_raw(path, plots):
-    """An ASCII raw file of transient plots, each a dict of arrays with 'time' first."""
+    """An ASCII raw file of plots, each a dict of arrays: transient with 'time' first, else an operating point."""
     lines = []
     for plot in plots:
         names = list(plot)
-        count = len(plot["time"])
-        lines += ["Title: test case", "Plotname: Transient Analysis", "Flags: real",
+        count = len(plot[names[0]])
+        kind = "Transient Analysis" if "time" in plot else "Operating Point"
+        lines += ["Title: test case", f"Plotname: {kind}", "Flags: real",
                   f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
         lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
         lines.append("Values:")

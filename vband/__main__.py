@@ -19,7 +19,7 @@ def design_current(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vband", description="Print a bench's figures as 'name = value'.")
-    parser.add_argument("bench", choices=["rx", "cal", "stress", "startup", "noise"])
+    parser.add_argument("bench", choices=["rx", "cal", "latch", "stress", "startup", "noise"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--design", type=design_current, action="append", default=[], help="startup: NAME=AMPS of a sensed branch")
     args = parser.parse_args(argv)

@@ -73,6 +73,147 @@ def cal(folder):
     return figures
 
 
+def latch(folder):
+    """Comparator decisions through the channel's baseband: timing margin, kickback left after the swap, delays and current."""
+    plots = raw.read(Path(folder) / "latch.raw")
+    lsb = _dac_step([plot for plot in plots if "time" not in plot])
+    runs = {}
+    for plot in plots:
+        if "time" in plot:
+            code, swap, evaluations = _latch_run(plot)
+            runs.setdefault(code, {}).setdefault("idle" if not evaluations else swap, []).append(plot)
+    if not runs:
+        raise MeasureError("latch.raw holds no transient runs")
+
+    figures = {"lsb_mv": lsb * 1e3}
+    margins, inputs, rises, falls, holds, currents, kicks = [], [], [], [], [], [], {}
+    wrong = 0
+    for code, by_state in sorted(runs.items()):
+        if sorted(by_state, key=str) != [0, 1, "idle"] or any(len(group) != 1 for group in by_state.values()):
+            raise MeasureError(f"code {code} needs one run with swap low, one with swap high and one idle run")
+        idle = by_state["idle"][0]
+        shifts = []
+        for swap in (0, 1):
+            decisions = _decisions(by_state[swap][0], idle, swap)
+            if {decision["high"] for decision in decisions} != {True, False}:
+                raise MeasureError(f"code {code}, swap {swap}: the test input did not take both signs")
+            for decision in decisions:
+                margins.append(decision["margin"])
+                inputs.append(abs(decision["input"]))
+                wrong += decision["wrong"]
+                (rises if decision["high"] else falls).extend(decision["delay"])
+                holds.extend(decision["hold"])
+            shifts.append(float(np.mean([decision["shift"] for decision in decisions])))
+            currents.append(_clocked_current(by_state[swap][0], idle))
+        kicks[code] = float(np.mean(shifts))
+        figures[f"kickback_code{code}_mv"] = kicks[code] * 1e3
+
+    figures["decisions"] = len(margins)
+    figures["wrong_decisions"] = wrong
+    figures["margin_ps"] = measure.worst(margins, largest=False)[1] * 1e12
+    figures["input_min_mv"] = min(inputs) * 1e3
+    if rises:
+        figures["clk_to_comp_rise_ps"] = max(rises) * 1e12
+    if falls:
+        figures["clk_to_comp_fall_ps"] = max(falls) * 1e12
+    if holds:
+        figures["comp_hold_ps"] = min(holds) * 1e12
+    worst_code, worst_kick = measure.worst({code: abs(kick) for code, kick in kicks.items()})
+    figures["kickback_lsb"] = worst_kick / lsb
+    figures["kickback_worst_code"] = worst_code
+    figures["clocked_current_ua"] = float(np.mean(currents)) * 1e6
+    return figures
+
+
+LATCH_INPUT_MIN = 0.4e-3
+LATCH_NODES = ("v(xrx.xcore.xcomp.latch_p)", "v(xrx.xcore.xcomp.latch_n)")
+
+
+def _dac_step(operating):
+    """One LSB of bb_p - bb_n, from the operating points at codes 0 and 63."""
+    ends = {}
+    for plot in operating:
+        point = np.zeros(1)
+        code = measure.word(point, [plot[name] for name in CODE_BITS], 0.0, float(plot["v(vdd)"][0]) / 2)
+        ends[code] = float(plot["v(bb_p)"][0] - plot["v(bb_n)"][0])
+    if 0 not in ends or 63 not in ends:
+        raise MeasureError(f"latch.raw needs operating points at codes 0 and 63, not {sorted(ends)}")
+    step = (ends[63] - ends[0]) / 63
+    if not step > 0:
+        raise MeasureError(f"the DAC step {step:g} V is not positive")
+    return step
+
+
+def _latch_run(plot):
+    """Code, swap state and whether the clock ran, at the end of a transient run."""
+    t = plot["time"]
+    threshold = measure.mean(t, plot["v(vdd)"], t[0], t[-1]) / 2
+    code = measure.word(t, [plot[name] for name in CODE_BITS], t[-1], threshold)
+    swap = int(measure.bit(t, plot["v(swap)"], t[-1], threshold))
+    return code, swap, len(measure.crossings(t, plot["v(clk_buf)"], threshold, rising=False)) > 0
+
+
+def _decisions(plot, idle, swap):
+    """Each evaluation between a falling and the next rising edge of clk_buf."""
+    t = plot["time"]
+    vdd = measure.mean(t, plot["v(vdd)"], t[0], t[-1])
+    comp = plot["v(comp)"]
+    differential = plot["v(bb_p)"] - plot["v(bb_n)"]
+    undisturbed = np.interp(t, idle["time"], idle["v(bb_p)"] - idle["v(bb_n)"])
+    split = np.abs(plot[LATCH_NODES[0]] - plot[LATCH_NODES[1]])
+    falls = measure.crossings(t, plot["v(clk_buf)"], vdd / 2, rising=False)
+    rises = measure.crossings(t, plot["v(clk_buf)"], vdd / 2)
+
+    decisions = []
+    for fall in falls:
+        later = rises[rises > fall]
+        if not len(later) or later[0] > t[-1] - 50e-12:
+            continue
+        sample = float(later[0])
+        window = sample - fall
+        value = float(np.interp(fall, t, undisturbed))
+        if abs(value) < LATCH_INPUT_MIN:
+            raise MeasureError(f"test input {value * 1e3:.3f} mV at {fall:g} s is below {LATCH_INPUT_MIN * 1e3:g} mV")
+
+        # comp is high when the comparator's inp, bb_p unless swapped, is above its inn
+        high = (value > 0) != bool(swap)
+        level = 0.9 * vdd if high else 0.1 * vdd
+        margin = measure.logic_margin(t, comp, level, high, fall, sample)
+        wrong = measure.bit(t, comp, sample, vdd / 2) != high
+
+        edges = measure.crossings(t, comp, vdd / 2, rising=high)
+        edges = edges[(edges > fall) & (edges < sample)]
+        delay = [float(edges[0] - fall)] if len(edges) else []
+        returns = measure.crossings(t, comp, vdd / 2, rising=not high)
+        returns = returns[(returns > sample) & (returns < sample + window)]
+        hold = [float(returns[0] - sample)] if high and len(returns) else []
+
+        resolved = measure.crossings(t, split, 0.1 * vdd)
+        resolved = resolved[(resolved > fall) & (resolved < sample + window)]
+        if not len(resolved):
+            raise MeasureError(f"the latch nodes never split after the clock edge at {fall:g} s")
+        instant = float(resolved[0])
+        shift = float(np.interp(instant, t, differential) - np.interp(instant, t, undisturbed))
+        decisions.append({"input": value, "high": high, "margin": margin, "wrong": int(wrong),
+                          "delay": delay, "hold": hold, "shift": shift})
+    if not decisions:
+        raise MeasureError("no whole evaluation in a clocked run")
+    return decisions
+
+
+def _clocked_current(plot, idle):
+    """Supply current that a clocked run draws above the idle run, over whole clock periods."""
+    t = plot["time"]
+    threshold = measure.mean(t, plot["v(vdd)"], t[0], t[-1]) / 2
+    falls = measure.crossings(t, plot["v(clk_buf)"], threshold, rising=False)
+    if len(falls) < 2:
+        raise MeasureError("a clocked run needs two falling clock edges to average its supply current")
+    start, stop = float(falls[0]), float(falls[-1])
+    clocked = measure.mean(t, -plot["i(vsupply)"], start, stop)
+    resting = measure.mean(idle["time"], -idle["i(vsupply)"], start, stop)
+    return clocked - resting
+
+
 def stress(folder):
     """Largest collector-emitter voltage of any HBT, and largest quad base-collector voltage, over every run."""
     peaks, junctions = {}, {}

@@ -116,3 +116,38 @@ def settle_time(t, i, design, tolerance=0.05):
         return float(t[-1])
     bad = np.flatnonzero(~good)
     return float(t[0]) if not len(bad) else float(t[min(bad[-1] + 1, len(t) - 1)])
+
+
+def logic_margin(t, v, level, high, start, sample):
+    """Time from the moment v last reached its settled level to the sampling instant.
+
+    The settled level is v >= level for a high and v <= level for a low. A
+    value already settled at start counts from start. A value that is not
+    settled at the sampling instant gives a negative margin: minus the time
+    until it settles, or minus the whole window (sample - start) when it does
+    not settle within that time after the instant or before the run ends.
+    """
+    if not sample > start:
+        raise MeasureError(f"sampling instant {sample:g} s is not after the start {start:g} s")
+    _span(t, start, sample)
+    window = sample - start
+    stop = max(min(sample + window, float(t[-1])), sample)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, v)
+    good = values >= level if high else values <= level
+    at_sample = float(np.interp(sample, t, v))
+    if (at_sample >= level) if high else (at_sample <= level):
+        before = np.flatnonzero(~good & (times <= sample))
+        return sample - (start if not len(before) else _entry(times, values, level, before[-1]))
+    after = np.flatnonzero(good & (times > sample))
+    if not len(after):
+        return -window
+    return sample - _entry(times, values, level, after[0] - 1)
+
+
+def _entry(times, values, level, index):
+    """Crossing of level between points index and index + 1."""
+    step = values[index + 1] - values[index]
+    fraction = 0.0 if step == 0 else (level - values[index]) / step
+    return float(times[index] + min(max(fraction, 0.0), 1.0) * (times[index + 1] - times[index]))

@@ -1,100 +1,81 @@
-comparator latch decisions, delay and supply current
+Comparator decisions, timing margin and kickback on the channel's baseband
 
-* Feed the comparator from its own supply so that its current can be read
-vsup vdd 0 {vdd}
-vcmp vdd_cmp 0 {vdd}
+* no tone, no LO and no leak, so bb_p and bb_n carry only the DAC and the test input
+.param tone_emf=0 tone_start=0
+.include ../sources.inc
+.include ../hold.inc
+.param lo_emf=0 leak_emf=0
 
-* Hold the inputs at vdd - 0.2 V behind 200 ohm and 100 fF a side
-* Step vdiff in the reset phases: +5 and -5 mV to settle the SR latch,
-* then +1, -1, +0.5 and -0.5 mV with swap low and again with swap high
-vdiff vdiff 0 pwl(0 0 1.2n 0 1.22n 5m 3.2n 5m 3.22n -5m
-+ 5.2n -5m 5.22n 1m 7.2n 1m 7.22n -1m 9.2n -1m 9.22n 0.5m 11.2n 0.5m 11.22n -0.5m
-+ 13.2n -0.5m 13.22n 1m 15.2n 1m 15.22n -1m 17.2n -1m 17.22n 0.5m 19.2n 0.5m 19.22n -0.5m)
-bsrcp srcp 0 v = {vdd - 0.2} + v(vdiff) / 2
-bsrcn srcn 0 v = {vdd - 0.2} - v(vdiff) / 2
-rsrcp srcp inp 200
-csrcp inp 0 100f
-rsrcn srcn inn 200
-csrcn inn 0 100f
+* Drive the test input through 5 kohm a side, floating between bb_p and bb_n,
+* so that it adds no common-mode current. It steps just after the rising
+* clock edges, as the DAC does in a calibration.
+rtestp bb_p test_p 5k
+vtest test_p test_n pwl(0 0 1.15n 0 1.2n 0 3.15n 0 3.2n 0 5.15n 0 5.2n 0 7.15n 0 7.2n 0 9.5n 0)
+rtestn test_n bb_n 5k
 
-* Clock at 500 MHz, rising at odd ns with 50 ps edges, 100 ohm into a kit buffer
-vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
-rclk clk_src clk_drv 100
-xbufclk clk clk_drv vdd 0 sg13g2_buf_1
-
-* Raise swap in the reset phase after the fourth decision
-vswap swap_src 0 pwl(0 0 13.2n 0 13.25n {vdd})
-rswap swap_src swap_drv 100
-xbufswap swap swap_drv vdd 0 sg13g2_buf_1
-
-xdut inp inn swap clk comp vdd_cmp 0 comparator
-
-* Load comp with a kit buffer input in place of the SAR flop
-xload comp_load comp vdd 0 sg13g2_buf_1
+* Load clk_buf and comp as the SAR does in the channel benches
+xsarclk sar_clk clk_buf vdd 0 sg13g2_buf_1
+xsarcomp sar_comp comp vdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 
 .control
-save v(comp) v(clk) v(inp) v(inn) v(swap) v(vdd) v(vdiff) i(vcmp)
-+ v(xdut.lp) v(xdut.ln) v(xdut.latch_p) v(xdut.latch_n)
-tran 1p 21.5n
-write latch.raw
-let vmid = 0.5 * mean(v(vdd))
+set appendwrite
+set probes = ( v(bb_p) v(bb_n) v(clk_buf) v(comp) v(swap) v(vdd) i(vsupply) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xrx.xcore.xcomp.latch_p) v(xrx.xcore.xcomp.latch_n) )
+save $probes
 
-* Read each decision 50 ps before the next rising clock edge
-meas tran comp_p1_low find v(comp) at=6.95n
-meas tran comp_m1_low find v(comp) at=8.95n
-meas tran comp_p05_low find v(comp) at=10.95n
-meas tran comp_m05_low find v(comp) at=12.95n
-meas tran comp_p1_high find v(comp) at=14.95n
-meas tran comp_m1_high find v(comp) at=16.95n
-meas tran comp_p05_high find v(comp) at=18.95n
-meas tran comp_m05_high find v(comp) at=20.95n
+* Take the DAC step from the ends of the code range
+foreach code 0 63
+  alterparam code=$code
+  reset
+  op
+  write latch.raw $probes
+end
+let high = v(vdd)
+set high = $&high
 
-* Print each decision as 1 or 0, then count the wrong ones
-let p1_low = comp_p1_low gt vmid
-let m1_low = comp_m1_low gt vmid
-let p05_low = comp_p05_low gt vmid
-let m05_low = comp_m05_low gt vmid
-let p1_high = comp_p1_high gt vmid
-let m1_high = comp_m1_high gt vmid
-let p05_high = comp_p05_high gt vmid
-let m05_high = comp_m05_high gt vmid
-echo "decision_plus_1mv_swap_low = $&p1_low"
-echo "decision_minus_1mv_swap_low = $&m1_low"
-echo "decision_plus_0p5mv_swap_low = $&p05_low"
-echo "decision_minus_0p5mv_swap_low = $&m05_low"
-echo "decision_plus_1mv_swap_high = $&p1_high"
-echo "decision_minus_1mv_swap_high = $&m1_high"
-echo "decision_plus_0p5mv_swap_high = $&p05_high"
-echo "decision_minus_0p5mv_swap_high = $&m05_high"
-let wrong = (1 - p1_low) + m1_low + (1 - p05_low) + m05_low + p1_high + (1 - m1_high) + p05_high + (1 - m05_high)
-echo "wrong_decisions = $&wrong"
+* At each code, null bb_p - bb_n with the test input, then decide +0.5, -0.5,
+* +0.5 and -0.5 mV with swap low (run 0) and swap high (run 1). Run 2 holds
+* the clock high, so it gives bb_p - bb_n without any evaluation.
+foreach code 0 17 32
+  alterparam code=$code
+  reset
+  alter vtest dc=0
+  op
+  let base = v(bb_p) - v(bb_n)
+  set base = $&base
+  alter vtest dc=1
+  op
+  let slope = v(bb_p) - v(bb_n) - $base
+  let up = (0.5m - $base) / slope
+  let down = (-0.5m - $base) / slope
+  set slope = $&slope
+  set up = $&up
+  set down = $&down
 
-* Time comp from the falling clock edge for 0.5 mV each way
-meas tran rise_delay trig v(clk) val=$&vmid td=9.5n fall=1 targ v(comp) val=$&vmid td=9.5n rise=1
-meas tran fall_delay trig v(clk) val=$&vmid td=11.5n fall=1 targ v(comp) val=$&vmid td=11.5n fall=1
-let rise_ps = rise_delay * 1e12
-let fall_ps = fall_delay * 1e12
-echo "clk_to_comp_rise_ps = $&rise_ps"
-echo "clk_to_comp_fall_ps = $&fall_ps"
+  * Correct each level once, because the loads bend over the wide test range
+  alter vtest dc=$up
+  op
+  let up = $up - (v(bb_p) - v(bb_n) - 0.5m) / $slope
+  set up = $&up
+  alter vtest dc=$down
+  op
+  let down = $down - (v(bb_p) - v(bb_n) + 0.5m) / $slope
+  set down = $&down
 
-* Take the peak kick-back on inp and inn while +1 mV and then -1 mV are decided
-let cm_rest = 2 * vmid - 0.2
-let kick_diff = abs(v(inp) - v(inn) - v(vdiff))
-let kick_cm = cm_rest - 0.5 * (v(inp) + v(inn))
-meas tran kick_diff_plus max kick_diff from=6n to=7n
-meas tran kick_diff_minus max kick_diff from=8n to=9n
-meas tran kick_cm_plus max kick_cm from=6n to=7n
-meas tran kick_cm_minus max kick_cm from=8n to=9n
-let kick_diff_mv = 1e3 * max(kick_diff_plus, kick_diff_minus)
-let kick_cm_mv = 1e3 * max(kick_cm_plus, kick_cm_minus)
-echo "kickback_differential_mv = $&kick_diff_mv"
-echo "kickback_common_mode_mv = $&kick_cm_mv"
-
-* Average the comparator supply over eight clocks
-meas tran supply_current avg i(vcmp) from=5n to=21n
-let current_ua = -supply_current * 1e6
-echo "supply_current_ua = $&current_ua"
+  * Run the three transients
+  foreach run 0 1 2
+    alterparam code=$code
+    reset
+    if $run = 2
+      alter @vclk[pulse] = [ $high $high 0 50p 50p 1n 2n ]
+    else
+      let swap = $run * $high
+      alter vswap dc=$&swap
+    end
+    alter @vtest[pwl] = [ 0 $up 1.15n $up 1.2n $down 3.15n $down 3.2n $up 5.15n $up 5.2n $down 7.15n $down 7.2n $up 9.5n $up ]
+    tran 5p 9.5n
+    write latch.raw $probes
+  end
+end
 .endc
-.end
