@@ -107,6 +107,85 @@ Reset memory at the slow corner
    Once the latch grew, 1 um reset PMOS left 26 mV on the latch nodes at
    ss_1v08_m20. They are now 3 um on dp and dn and 2 um on the latch nodes.
 
+Comparator clock one buffer late
+   At ss_1v08_m20 the first latch bench found comp 802 ps (rising) and 879 ps
+   (falling) after the falling clock edge, with two wrong decisions of eight.
+   The comparator took its clock through a kit buffer in rx (about 110 ps)
+   while the SAR took the bench clock, which left about 0.84 ns of the 1 ns
+   half period. rx now brings its buffered clock out as clk_buf, from one
+   sg13g2_buf_4, and the SAR samples on that edge.
+
+Falling comp one gate deeper
+   comp rose when set_n fell but fell only after q_n rose through the second
+   NAND, one gate later. The SR latch and its second inverters are gone. comp
+   is now one inverter after latch_p and returns low in every reset phase, so
+   a + decision is one stage deep and a - decision needs no edge at all. A
+   falling and a rising comp cannot pass the same number of inverting stages,
+   because both start from a falling latch node. The inverter on latch_n
+   drives a dummy kit buffer input, to keep both latch nodes equally loaded.
+   comp holds until 146 ps after the rising edge at ff_1v32_85 (latch bench,
+   schematic).
+
+Latch regeneration near threshold
+   At ss_1v08_m20, Vtn (about 0.50 V) and abs(Vtp) (about 0.58 V) add up to the
+   supply, so the latch nodes stall near 0.47 V with no overdrive on either
+   latch device. The regeneration time constant there was 65 to 100 ps
+   (comparator alone behind 200 ohm, 0.5 mV), and wider latch devices added as
+   much capacitance as current. The latch now starts from a larger imbalance,
+   behind a preamplifier with a gain of 4.5 at ss_1v08_m20 and 3.3 at
+   ff_1v32_85. The smallest margin is 359 ps at ss_1v08_m20 (latch bench,
+   schematic), with 631 ps from the falling edge of clk_buf to comp.
+
+Kick-back turned differential by the DAC
+   Each evaluation draws the pair's gate charge from lp and ln as the tail and
+   the pair drains fall. The DAC's source nodes sit on whichever side their
+   bits steer to, so bb_p and bb_n took that charge into unequal capacitance.
+   With the first cut the shift of bb_p - bb_n at the decision was -11.8 mV at
+   code 0 and -3.1 mV at code 17, with the same sign in both swap states
+   (latch bench, ss_1v08_m20, schematic). The faster latch without a
+   preamplifier made it -12.7 mV, with bb_p 37 mV and bb_n 14 mV down. The
+   preamplifier's cascode now keeps the latch's kick off lp and ln, and the
+   shift left after the swap is 0.13 mV (0.04 LSB) at code 0 and the same
+   corner.
+
+Local capacitance too small to help
+   A 150 fF MIM capacitor on lp and on ln only halved the kick at code 0
+   (-6.5 mV, latch bench, ss_1v08_m20). The charge still reaches bb through the
+   230 ohm switches within the decision time, and a capacitance large enough
+   would slow the DAC's settling at bb.
+
+Cancelling devices out of step
+   Dummy NMOS devices of the pair's size, gate on lp and ln and channel on
+   clk_n, should return the gate charge that the pair draws. They loaded clk_n
+   so much that they kicked lp up by 117 mV long before the tail fell, and the
+   kick at code 0 grew to -15 mV (latch bench, ss_1v08_m20).
+
+Small latch behind the preamplifier
+   With the preamplifier in place the latch was first shrunk to 4u/0.13u
+   NMOS and 2u PMOS. Its regeneration time constant grew to 116 ps (comparator
+   alone) and the margin fell to 218 ps (latch bench, ss_1v08_m20). The latch
+   devices went back to 8u/0.2u and 4u/0.13u.
+
+Preamplifier pair at the edge of saturation
+   With an 8 um cascode the preamplifier's input pair had 95 mV across it at
+   ss_1v08_m20 and a gain of 4.2. The cascode is 24 um, which gives 135 mV and
+   a gain of 4.5, and 3.3 at ff_1v32_85.
+
+Offset near its budget at the fast corner
+   The preamplifier's gain falls to 3.3 at ff_1v32_85, so more of the latch's
+   offset reaches the input there. The loads went from 4 to 5 kohm and the
+   cascode from 8 to 24 um. The offset bench gives a 3 sigma offset of
+   10.1 mV at ss_1v08_m20 and 11.8 mV at ff_1v32_85 (40 samples each,
+   schematic), against the 12 mV that both passes must reach.
+
+Test input that missed its level
+   The latch bench nulls bb_p - bb_n at each code with its test input, from two
+   operating points. At code 0 the test input needs over 2 V across its
+   10 kohm, the loads bend over that range, and the first input was 0.68 mV
+   where 0.5 mV was meant. One correction step for each level, from an
+   operating point at that level, brings every input within 0.07 mV, most of
+   it the step's settling.
+
 Verilator library name
    ngspice vlnggen names its library after a ``.v`` argument, and with only
    ``.sv`` sources it writes ``.so``. The Makefile moves that file to

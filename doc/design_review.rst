@@ -131,3 +131,35 @@ Second review
        with the supply already up, and releases it.
      - startup ``forced_settle_ns`` at every corner (own row
        ``bias_restart``).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ss_1v08_m20 comp came 802 and 879 ps after the clock at 0.5 mV, with
+       2 wrong decisions of 8. The comparator's clock passed a kit buffer that
+       the SAR's did not, so about 0.84 ns of the 1 ns half period was left.
+     - high
+     - rx brings its buffered clock out as clk_buf and the SAR samples on it.
+       comp is one inverter after the latch and returns to zero, and a
+       preamplifier gives the latch a larger start.
+     - latch ``margin_ps`` at every corner through the channel's own bb_p and
+       bb_n, own row ``comparator_margin`` (at least 150 ps).
+   * - F3
+     - The DAC's source nodes load bb_p and bb_n unequally, so each evaluation
+       moved bb_p - bb_n by 2.4 to 3.5 mV at codes 17 to 21 at ss, with the
+       same sign in both swap states.
+     - medium
+     - A static preamplifier with a cascode sits between the swap switches and
+       the latch, and keeps the latch's kick off the inputs.
+     - latch ``kickback_lsb`` at codes 0, 17 and 32, averaged over both swap
+       states, own row ``kickback_after_swap`` (at most 0.3 LSB).

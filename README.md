@@ -1,6 +1,6 @@
 # yermo-vband
 
-yermo-vband is a 60 GHz zero-IF receive channel for a short-range radar presence sensor on IHP SG13G2. A two-stage common-emitter LNA drives a transformer-fed double-balanced HBT mixer, whose rppd loads are the differential baseband output. At power-up a 6-bit PMOS current DAC, a StrongARM comparator and a SAR search null the baseband DC offset that LO self-mixing and mismatch leave. Every RF stage has one npn13G2 between supply and ground, biased at a constant current density, and stages are joined by transformers, so the channel works from 1.08 V at -20 C.
+yermo-vband is a 60 GHz zero-IF receive channel for a short-range radar presence sensor on IHP SG13G2. A two-stage common-emitter LNA drives a transformer-fed double-balanced HBT mixer, whose rppd loads are the differential baseband output. At power-up a 6-bit PMOS current DAC, a StrongARM comparator behind a cascoded preamplifier and a SAR search null the baseband DC offset that LO self-mixing and mismatch leave. Every RF stage has one npn13G2 between supply and ground, biased at a constant current density, and stages are joined by transformers, so the channel works from 1.08 V at -20 C.
 
 ```
             T1          T2 (balun)       T3                          bb_p/bb_n
@@ -13,15 +13,15 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in the `signoff run` of `make test` (the rx, cal, noise, s11, dac, stress and startup benches at the corners that their rows name). No layout is drawn yet, so nothing here is extracted.
+Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them). No layout is drawn yet, so nothing here is extracted. The rx and latch rows come from `signoff sim` runs after the comparator gained its preamplifier. The other rows are from the last `signoff run` of `make test` (the cal, noise, s11, dac, stress and startup benches at the corners that their rows name), and were not rerun since, except s11 and dac at tt_1v20_27, which gave the same figures.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
-| Conversion gain at 100 MHz IF | at least 10 dB | 18.6 dB | 16.9 dB | 19.8 dB | rx |
-| Offset after calibration, LO leak on | at most 8 mV | 0.64 mV | 1.39 mV | 0.69 mV | rx |
+| Conversion gain at 100 MHz IF | at least 10 dB | 18.6 dB | 16.8 dB | 19.8 dB | rx |
+| Offset after calibration, LO leak on | at most 8 mV | 1.09 mV | 2.09 mV | 0.04 mV | rx |
 | Offset before calibration (code 32) | reported | 24.8 mV | 18.5 mV | 31.2 mV | rx |
 | Clocks from cal_en to cal_done | at most 20 | 15 | 15 | 15 | rx |
-| Power | at most 55 mW at tt | 24.5 mW | 16.7 mW | 35.3 mW | rx |
+| Power | at most 55 mW at tt | 24.6 mW | 16.8 mW | 35.4 mW | rx |
 | LO at each quad base, 60.9 GHz fundamental | reported | 98 mV | 88 mV | 107 mV | rx |
 | DSB noise figure, Friis estimate | at most 9 dB | 7.2 dB | 8.2 dB | 6.6 dB | noise |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
@@ -32,6 +32,8 @@ Every figure below comes from the schematic netlists (xschem leaf cells with est
 | Bias settling from zero current | at most 500 ns | 82 ns | 154 ns | 58 ns | startup |
 | Residual offset, worst of 20 mismatch samples | at most 8 mV | | 4.8 mV | | cal |
 | Offset before calibration, 20 mismatch samples | reported | | 4.7 to 35.4 mV | | cal |
+| Comparator timing margin, 0.5 mV decisions | at least 150 ps | 654 ps | 359 ps | 753 ps | latch |
+| Kickback left after the swap | at most 0.3 LSB | 0.01 LSB | 0.04 LSB | 0.05 LSB | latch |
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
 
@@ -44,11 +46,11 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). The latch bench, added since, takes about 2 CPU minutes a corner. `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
 
 ## Interface
 
-The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog module cal_sar (rtl/cal_sar.sv) beside it. They are joined by code5 to code0, swap and comp, each of which passes through a kit buffer inside rx. The table gives the ports of the pair.
+The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog module cal_sar (rtl/cal_sar.sv) beside it. They are joined by code5 to code0, swap, comp and clk_buf, each of which passes through a kit buffer inside rx. clk_buf is rx's buffered copy of clk, and cal_sar must take its clock from it, because the comparator is clocked by the same edge. The table gives the ports of the pair.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -62,6 +64,8 @@ The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog m
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock, searches bit 5 to bit 0 in clocks 2 to 7, swaps the comparator inputs and searches again in clocks 9 to 14, and sets the rounded mean of the two results at clock 15, when it raises cal_done. The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. Raise cal_en again to calibrate.
+
+The comparator evaluates while clk_buf is low. comp is high when bb_p is above bb_n (swap low) and is valid from the decision until the SAR has sampled it on the next rising edge of clk_buf, after which it returns low for the rest of the high phase. The latch bench holds every 0.5 mV decision, at codes 0, 17 and 32 with swap low and high, to be settled at the SAR's comp input at least 150 ps before that edge, and prints how long comp holds after it (146 ps at ff_1v32_85).
 
 Keep cal_en low for at least 500 ns after the supply reaches its final value, because the bias generator takes up to 500 ns to settle and a code found earlier would null the wrong offset.
 
