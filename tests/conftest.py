@@ -30,12 +30,13 @@ def run_case(tmp_path):
 
 
 def write_raw(path, plots):
-    """An ASCII raw file of real plots, each a dict of arrays with its scale ('time', 'frequency') first."""
+    """An ASCII raw file of real plots, each a dict of arrays with its scale ('time', 'frequency') first, or an operating point."""
     lines = []
     for plot in plots:
         names = list(plot)
         count = len(plot[names[0]])
-        lines += ["Title: test case", "Plotname: Transient Analysis", "Flags: real",
+        kind = "AC Analysis" if "frequency" in plot else "Transient Analysis" if "time" in plot else "Operating Point"
+        lines += ["Title: test case", f"Plotname: {kind}", "Flags: real",
                   f"No. Variables: {len(names)}", f"No. Points: {count}", "Variables:"]
         lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
         lines.append("Values:")
