@@ -1,7 +1,7 @@
 Calibration alone, one mismatch sample
 
 * no tone
-.param tone_emf=0 tone_start=40n
+.param tone_emf=0 tone_start=38n
 .include sources.inc
 .include sar.inc
 
@@ -11,6 +11,6 @@ save v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v
 * devices are present, which costs 1.6 times the CPU, and 5 or more stalls the
 * LO buffer at a code edge.
 set xtrtol=3
-tran 0.4p 40n 0 0.4p
+tran 0.4p 38n 0 0.4p
 write cal.raw
 .endc

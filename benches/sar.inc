@@ -1,8 +1,11 @@
 * Channel bench: calibration SAR through d_cosim
 
-* reset released at 2 ns, enable at 6 ns and lowered one clock after cal_done
-vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd})
-ven cal_en 0 pwl(0 0 6n 0 6.05n {vdd} 36n {vdd} 36.05n 0)
+* Release reset at 1 ns and raise cal_en at 4 ns, as soon as the LO and its
+* self-mixing offset have settled for the 2 ns reading before calibration.
+* The bias is settled from the operating point. Lower cal_en one clock after
+* cal_done (33 ns).
+vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 34n {vdd} 34.05n 0)
 
 * SAR and its bridges, all at 10 ps: the 1 ns default would eat half a clock.
 * The SAR takes the buffered clock from rx, the same edge that the comparator sees.

@@ -102,7 +102,8 @@ def device_plot(parts, total=None):
 
 DEVICES = {
     "n.xrx.xcore.xdac.xm50.nsg13_lv_pmos": {"flicker": 3e-18, "idid": 1e-18},
-    "n.xrx.xcore.xquad.xr1.nr1": {"body": 2e-18},
+    "n.xrx.xcore.xquad.xr1.nr1": {"body": 1.5e-18},
+    "n.xrx.xcore.xquad.x19.nr1": {"body": 0.5e-18},
     "q.xrx.xcore.xquad.xq5.qnpn13g2": {"ic": 2.5e-18, "1overfbe": 0.5e-18},
     "n.xrx.xbias.xm16.nsg13_lv_pmos": {"flicker": 0.5e-18},
     "rbb": {"thermal": 0.5e-18},

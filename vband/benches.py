@@ -12,7 +12,9 @@ IF_HZ = 100e6
 RF_HZ = 61e9
 LO_HZ = 60.9e9
 CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
-NOISE_GROUPS = [("dac", "xrx.xcore.xdac."), ("quad_loads", "xrx.xcore.xquad.xr"), ("quad", "xrx.xcore.xquad."), ("bias", "xrx.xbias.")]
+# The quad's loads are its rppd resistors (r3_cmc instance nr1), whatever the
+# schematic or the extraction names them.
+NOISE_GROUPS = [("dac", r"xrx\.xcore\.xdac\."), ("quad_loads", r"xrx\.xcore\.xquad\.\w+\.nr1$"), ("quad", r"xrx\.xcore\.xquad\."), ("bias", r"xrx\.xbias\.")]
 
 
 def _calibration(plot, figures):

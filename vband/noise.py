@@ -1,6 +1,7 @@
 """Noise figure estimate"""
 
 import math
+import re
 
 import numpy as np
 
@@ -73,13 +74,13 @@ def contributions(plot):
 
 
 def shares(devices, groups):
-    """Percentage of the output noise power in each group of devices, by path prefix; the first matching group takes a device."""
+    """Percentage of the output noise power in each group of devices, by a pattern that the device's path must start with; the first matching group takes a device."""
     total = sum(devices.values())
     result = {label: 0.0 for label, _ in groups}
     result["other"] = 0.0
     for name, power in devices.items():
         path = name.split(".", 1)[1] if "." in name else name
-        label = next((label for label, prefix in groups if path.startswith(prefix)), "other")
+        label = next((label for label, pattern in groups if re.match(pattern, path)), "other")
         result[label] += 100 * power / total
     return result
 
