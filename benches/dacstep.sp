@@ -42,7 +42,7 @@ end
 * step and return
 alterparam code_from=31
 reset
-save v(vdd) v(bb_p) v(bb_n) v(clk) v(xrx.clk_a) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(bb_p) v(bb_n) v(clk) v(clk_buf) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 0.5p 9n 0 2p
-write dacstep.raw v(vdd) v(bb_p) v(bb_n) v(clk) v(xrx.clk_a) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+write dacstep.raw v(vdd) v(bb_p) v(bb_n) v(clk) v(clk_buf) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -45,7 +45,7 @@ def step_run(first_error, second_error, codes=(31, 32), sample_delay=110e-12):
                              [low, low, high - 0.01, high + first_error, high + first_error, high, high, low + 0.01,
                               low + second_error, low + second_error, low, low])
     plot = {"time": t, "v(vdd)": VDD + 0 * t, "v(bb_p)": 0.9 + differential / 2, "v(bb_n)": 0.9 - differential / 2,
-            "v(clk)": clock, "v(xrx.clk_a)": buffered}
+            "v(clk)": clock, "v(clk_buf)": buffered}
     plot |= {f"v(code{bit})": VDD * ((word >> bit) & 1) for bit in range(5, -1, -1)}
     return plot
 

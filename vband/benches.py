@@ -321,7 +321,7 @@ def dacstep(folder):
             continue
         if after not in levels:
             raise MeasureError(f"no settled level of code {after} in dacstep_op.raw")
-        sample = measure.first_crossing(t, tran["v(xrx.clk_a)"], threshold, after=edge, rising=False, name="buffered clock")
+        sample = measure.first_crossing(t, tran["v(clk_buf)"], threshold, after=edge, rising=False, name="buffered clock")
         error = float(np.interp(sample, t, differential)) - levels[after]
         step = f"{before}_to_{after}"
         errors[step] = abs(error) / lsb
