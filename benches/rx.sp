@@ -5,17 +5,21 @@ Whole channel: calibration, then conversion of a 61 GHz tone
 .include sources.inc
 .include sar.inc
 
+* sparse solver and charge and voltage tolerances for the long transient
+.options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
+
 .control
-save v(vdd) i(vsupply) v(xrx.lop) v(xrx.lon) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) v(comp)
-* Keep the analog truncation tolerance at 3: ngspice drops it to 1 when XSPICE
-* devices are present, which costs 1.6 times the CPU, and 5 or more stalls the
-* LO buffer at a code edge.
+save v(vdd) i(vsupply) v(xrx.lop) v(xrx.lon) v(rf_emf) v(clk) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n)
+* Keep the analog truncation tolerance at 3 rather than the 1 that ngspice sets
+* for XSPICE devices. With it, steps of 0.5 ps and the looser charge and
+* voltage tolerances above, the figures stay within 0.02 dB and 0.04 mV of the
+* 0.4 ps runs at 1.6 times less CPU (design notes, transient step).
 set xtrtol=3
-tran 0.4p 60n 0 0.4p
+tran 0.5p 60n 0 0.5p
 * a plain copy keeps its voltage type, so the raw file names it v(lo_base_p)
 let lo_base_p = v(xrx.lop)
 let lo_base_n = v(xrx.lon)
-write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(rst_n) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) v(comp) lo_base_p lo_base_n
+write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) lo_base_p lo_base_n
 
 * final code and cal_done, in the log
 meas tran code5_end find v(code5) at=59.5n

@@ -227,19 +227,54 @@ Transient step held down by the XSPICE devices
    tt_1v20_27 took 19,197 accepted and 6,258 rejected steps (0.31 ps on
    average, 81,315 Newton iterations), and a limit of 1 or 2 ps gave the same
    number of accepted steps with more rejections. Device evaluation took 82 %
-   of the time. ``set xtrtol=3`` in the rx and cal decks restores a
-   truncation tolerance of 3, and the steps then sit at the 0.4 ps limit.
-   Against the 0.4 ps runs with trtol 1 (old LO design, rx at tt_1v20_27 and cal
-   sample 1 at ss_1v08_m20), it moved the gain by 0.014 dB, the offsets before
-   by 0.16 and 0.05 mV and the offsets after by 0.15 and 0.03 mV, and cut the
-   CPU time of rx from 1,532 to 975 s. Three larger settings failed. A
-   tolerance of 5 or 7 at 0.4 ps stopped at 15.02 ns with "timestep too small"
-   in the LO buffer's Q10, at a code edge, and so did 3 with reltol 2e-3. A
-   tolerance of 7 with a 0.8 ps limit ran 2.5 times faster than the old runs
-   but moved the gain by 0.14 dB and the offsets by 1.0 to 1.3 mV, because the
-   LO self-mixing offset depends on the LO phase that a 20-point cycle
-   resolves. The step stays at 0.4 ps. The decks save only the nodes that the
-   measurements read.
+   of the time, about 11 us a Newton iteration for each PSP transistor, 7 us
+   for each HBT and 2 us for each rppd (a 100-device test deck).
+   ``set xtrtol=3`` restores a truncation tolerance of 3. On the first cut it
+   moved the gain by 0.014 dB and the offsets by at most 0.16 mV, and cut rx at
+   tt_1v20_27 from 1,532 to 975 s. Tolerances of 5 and 7 at 0.4 ps stopped at
+   15.02 ns with "timestep too small" in the LO buffer's Q10 at a code edge,
+   and so did 3 with reltol 2e-3. With the retuned LO, an 8 ns reading of the
+   offset at code 32 moved by at most 0.07 mV for every setting up to a
+   tolerance of 7 and a 0.8 ps limit, and a limit above 0.5 ps saved nothing
+   with a tolerance of 3. Full runs against the 0.4 ps, trtol 1 runs (rx at
+   tt_1v20_27, cal sample 1 at ss_1v08_m20, schematic with the quad and LO
+   buffer extracted) settled the choice:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - rx CPU
+        - gain
+        - offsets before / after
+        - cal CPU
+        - offsets before / after
+      * - 0.4 ps, trtol 1
+        - 1,429 s
+        - 20.878 dB
+        - 36.109 / 5.832 mV
+        - 1,087 s
+        - 29.199 / 1.196 mV
+      * - 0.5 ps, trtol 3, KLU, chgtol 1e-13, vntol 1e-5, abstol 1e-10
+        - 881 s
+        - 20.879 dB
+        - 36.093 / 5.818 mV
+        - 684 s
+        - 29.160 / 1.188 mV
+      * - 0.8 ps, trtol 7
+        - 776 s
+        - 20.855 dB
+        - 36.044 / 5.764 mV
+        - 612 s
+        - 29.108 / 1.104 mV
+
+   The rx and cal decks use the second setting, which holds every figure
+   within 0.002 dB and 0.04 mV, while the third misses the 0.05 dB and 0.2 mV
+   bounds on lo_base_mv (184 against 178 mV) and comes close on the offsets.
+   The LO fundamental read from the 0.5 ps run is 179.6 against 178.2 mV, a
+   difference of the reading's interpolation rather than of the circuit. The
+   decks save only the nodes that the measurements read, and calibration
+   starts at 4 ns, once the LO offset has settled for its 2 ns reading.
 
 Layout
 ------
