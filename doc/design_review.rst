@@ -135,6 +135,14 @@ Second review
 Review of the first cut
 -----------------------
 
+The channel as first landed (schematic, every row met at the three locked
+corners) was read with the specification, the plan and the project, and the
+latch, sarloop, DAC step and noise benches were run at one corner each. Its
+findings follow. The same reading added a stability row for the bias
+generator's two feedback loops (bias_stability, at least 45 degrees), which
+the stability bench now meets, and a configuration of kind analog for the
+drawn core (signoff/core.toml, row core_dac_span).
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -154,6 +162,16 @@ Review of the first cut
        preamplifier gives the latch a larger start.
      - latch ``margin_ps`` at every corner through the channel's own bb_p and
        bb_n, own row ``comparator_margin`` (at least 150 ps).
+   * - F2
+     - The bbp switches were driven through local inverters and the bbn
+       switches straight from the code bit, so each rising bit broke before it
+       made and dumped its source node into bbp. A 31 to 32 to 31 step at ss
+       left 33.6 and 15.7 mV at 1.0 ns, 2 LSB when the comparator starts.
+     - medium
+     - Each switch pair is driven make-before-break by a cross-coupled ratioed
+       pair from matched true and complement signals.
+     - dacstep ``error_lsb`` at the falling edge of clk_buf at every corner,
+       own row ``dac_settling`` (at most 0.3 LSB).
    * - F3
      - The DAC's source nodes load bb_p and bb_n unequally, so each evaluation
        moved bb_p - bb_n by 2.4 to 3.5 mV at codes 17 to 21 at ss, with the
@@ -163,3 +181,21 @@ Review of the first cut
        the latch, and keeps the latch's kick off the inputs.
      - latch ``kickback_lsb`` at codes 0, 17 and 32, averaged over both swap
        states, own row ``kickback_after_swap`` (at most 0.3 LSB).
+   * - F4
+     - The noise estimate was given at 100 MHz only and left out the DAC's
+       flicker noise, 44 % of the core's output noise at 10 kHz, where the
+       estimate was 10.3 dB.
+     - medium
+     - The DAC units are 30u/2u over a 4 kohm rppd each, which cuts their
+       noise current by 7 dB within the same headroom. The noise bench prints
+       the estimate at 10 kHz and 1 MHz beside 100 MHz.
+     - noise ``nf_dsb_10khz_db`` at every corner, own row
+       ``noise_figure_10khz`` (at most 9 dB).
+   * - F5
+     - T4 resonated near 99 GHz, so the LO fundamental at the quad bases was
+       98 mV at typical and 88 mV at ss against the plan's 0.15 V.
+     - low
+     - T4 is 400 pH a winding and resonates at 65 GHz with the drawn quad and
+       LO buffer and the estimated wires between them. The LO buffer tail is
+       cut from 4 to 0.43 mA.
+     - rx ``lo_base_mv`` at every corner.
