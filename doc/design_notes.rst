@@ -274,6 +274,71 @@ LO at the quad bases with the drawn cells
    transient with the extracted cells gives 179, 210 and 157 mV at
    tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 
+Vias with no cut
+   The first extraction of the drawn comparator found 156 nets against the
+   schematic's 24, because none of the 0.19 um via boxes held a cut. Magic
+   cuts Via1 to Via4 only inside a box at least 0.2 um wide. Every via box
+   in layout/comparator.tcl is now 0.2 um square, with 0.05 um of metal
+   around it.
+
+Metal1 notch at the pair's gate contacts
+   The lp and ln vias sat 0.095 um below the gate contacts of the
+   preamplifier pair, and the strap between the two pads left a notch under
+   the 0.18 um of M1.b. The pair row moved up by 0.1 um.
+
+Buried layer of the well tie
+   A 1 um ntap1 carries nBuLay 0.24 um beyond its active area, and NBL.e
+   keeps unrelated N+ active 1.0 um away from it. MSWN stood 0.46 um from
+   the tie east of the switch row and moved 0.6 um further east.
+
+Contact pad under the minimum area
+   MPAT's gate contact joins nothing else on Metal1, because vtail is a
+   port, so its 0.26 um pad was under the 0.09 um2 of M1.d. The pad is now
+   0.6 um tall.
+
+Latch unit on the wrong tracks
+   In the first redrawn latch, the east MLNN and MLPN unit took its drain to
+   the latch_p track and its gate to the latch_n track, and LVS found 16
+   NMOS devices where the schematic has 15. The unit's two track lists were
+   exchanged.
+
+Offset from the clock wiring
+   The first drawing had a systematic offset of 1.14 mV (offset bench,
+   tt_1v20_27, extracted), and in the latch bench comp never rose, so 12 of
+   24 decisions were wrong. Setting each extracted capacitance equal to its
+   mirror image, one pair at a time, found the cause. clk_n coupled 1.49 fF
+   to latch_p and 1.34 fF to latch_n, because its track ran 1.1 um further
+   along the latch_p track and the reset gates' straps crossed the latch_p
+   track only. Equal clk_n couplings alone brought the offset to 0.21 mV,
+   and about 6 mV of input offset follows from each fF of difference. Every
+   track that crosses the axis now carries clk_n, which is its own mirror
+   image, or is split at the axis with one net of the pair on each side.
+   Two short crossing tracks carry the pair over the axis. The dp, dn,
+   amp_p and amp_n tracks are drawn the same way, and clk_n couples 0.920 fF
+   to each latch node. The same search found MDLN's drain 0.59 um from the
+   latch_n gate strap, with 0.21 fF that latch_p lacked. The dummy load now
+   sits 2.4 um clear, which leaves 0.05 fF.
+
+Offset left by the loads
+   The systematic offset is now 0.21, 0.09 and 0.26 mV at tt_1v20_27,
+   ss_1v08_m20 and ff_1v32_85 (offset bench, extracted). Most of it comes
+   from amp_p and amp_n, which differ by 0.06 fF to vss and in their
+   coupling to the two resistor bodies. RLN's east end reaches amp_n through
+   3.1 um of Metal3 past RLP's vdd end, while RLP's west end climbs 1.3 um
+   to amp_p. With equal amp capacitances the offset at ff_1v32_85 would be
+   0.03 mV. It stays well under the 0.5 mV test input of the latch bench,
+   and calibration removes it. Over 20 mismatch samples at ss_1v08_m20 the
+   offset has a sigma of 3.0 mV, or 9.1 mV at 3 sigma against the 12 mV
+   budget (offset bench, extracted).
+
+Latch bench input check at the fast corner
+   At ff_1v32_85 the latch bench's measurement stops on its own check,
+   because the test input at code 0 is 0.399 mV against the 0.4 mV it
+   requires. The schematic comparator with its estimated wire loads gives
+   0.398 mV in the same tree, so the drawn cell is not the cause. Read with
+   the check lowered, every one of the 24 decisions at that corner is right,
+   with a smallest margin of 766 ps (extracted). It is not mended yet.
+
 Crossed corners
 ---------------
 

@@ -567,129 +567,3 @@ C {lab_pin.sym} 2660 -560 0 0 {name=l123 sig_type=std_logic lab=reset}
 N 2720 -560 2740 -560 {lab=vss}
 C {lab_pin.sym} 2740 -560 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {same as MDLP} 2640 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CLP
-model=cparasitic
-C=4f
-spiceprefix=X}
-N 0 930 0 910 {lab=lp}
-C {lab_pin.sym} 0 910 3 0 {name=l125 sig_type=std_logic lab=lp}
-N 0 990 0 1010 {lab=vss}
-C {lab_pin.sym} 0 1010 1 0 {name=l126 sig_type=std_logic lab=vss}
-T {40 um wire, switches to preamplifier gates} -60 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 960 0 0 {name=CLN
-model=cparasitic
-C=4f
-spiceprefix=X}
-N 300 930 300 910 {lab=ln}
-C {lab_pin.sym} 300 910 3 0 {name=l127 sig_type=std_logic lab=ln}
-N 300 990 300 1010 {lab=vss}
-C {lab_pin.sym} 300 1010 1 0 {name=l128 sig_type=std_logic lab=vss}
-T {same as CLP} 240 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 960 0 0 {name=CAP
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 600 930 600 910 {lab=amp_p}
-C {lab_pin.sym} 600 910 3 0 {name=l129 sig_type=std_logic lab=amp_p}
-N 600 990 600 1010 {lab=vss}
-C {lab_pin.sym} 600 1010 1 0 {name=l130 sig_type=std_logic lab=vss}
-T {30 um wire, load to latch input} 540 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 960 0 0 {name=CAN
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 900 930 900 910 {lab=amp_n}
-C {lab_pin.sym} 900 910 3 0 {name=l131 sig_type=std_logic lab=amp_n}
-N 900 990 900 1010 {lab=vss}
-C {lab_pin.sym} 900 1010 1 0 {name=l132 sig_type=std_logic lab=vss}
-T {same as CAP} 840 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 960 0 0 {name=CDP
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 1200 930 1200 910 {lab=dp}
-C {lab_pin.sym} 1200 910 3 0 {name=l133 sig_type=std_logic lab=dp}
-N 1200 990 1200 1010 {lab=vss}
-C {lab_pin.sym} 1200 1010 1 0 {name=l134 sig_type=std_logic lab=vss}
-T {20 um wire, pair drains to latch} 1140 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 960 0 0 {name=CDN
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 1500 930 1500 910 {lab=dn}
-C {lab_pin.sym} 1500 910 3 0 {name=l135 sig_type=std_logic lab=dn}
-N 1500 990 1500 1010 {lab=vss}
-C {lab_pin.sym} 1500 1010 1 0 {name=l136 sig_type=std_logic lab=vss}
-T {same as CDP} 1440 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 960 0 0 {name=CLAP
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 1800 930 1800 910 {lab=latch_p}
-C {lab_pin.sym} 1800 910 3 0 {name=l137 sig_type=std_logic lab=latch_p}
-N 1800 990 1800 1010 {lab=vss}
-C {lab_pin.sym} 1800 1010 1 0 {name=l138 sig_type=std_logic lab=vss}
-T {20 um wire, latch node to inverter} 1740 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 960 0 0 {name=CLAN
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 2100 930 2100 910 {lab=latch_n}
-C {lab_pin.sym} 2100 910 3 0 {name=l139 sig_type=std_logic lab=latch_n}
-N 2100 990 2100 1010 {lab=vss}
-C {lab_pin.sym} 2100 1010 1 0 {name=l140 sig_type=std_logic lab=vss}
-T {same as CLAP} 2040 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CTAIL
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 0 1170 0 1150 {lab=tail}
-C {lab_pin.sym} 0 1150 3 0 {name=l141 sig_type=std_logic lab=tail}
-N 0 1230 0 1250 {lab=vss}
-C {lab_pin.sym} 0 1250 1 0 {name=l142 sig_type=std_logic lab=vss}
-T {20 um wire, common source of the pair} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1200 0 0 {name=CCK
-model=cparasitic
-C=4f
-spiceprefix=X}
-N 300 1170 300 1150 {lab=clk_n}
-C {lab_pin.sym} 300 1150 3 0 {name=l143 sig_type=std_logic lab=clk_n}
-N 300 1230 300 1250 {lab=vss}
-C {lab_pin.sym} 300 1250 1 0 {name=l144 sig_type=std_logic lab=vss}
-T {40 um wire to five gates} 240 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1200 0 0 {name=CSW
-model=cparasitic
-C=3f
-spiceprefix=X}
-N 600 1170 600 1150 {lab=swap_n}
-C {lab_pin.sym} 600 1150 3 0 {name=l145 sig_type=std_logic lab=swap_n}
-N 600 1230 600 1250 {lab=vss}
-C {lab_pin.sym} 600 1250 1 0 {name=l146 sig_type=std_logic lab=vss}
-T {30 um wire to two switch gates} 540 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1200 0 0 {name=CPS
-model=cparasitic
-C=2f
-spiceprefix=X}
-N 900 1170 900 1150 {lab=pa_src}
-C {lab_pin.sym} 900 1150 3 0 {name=l147 sig_type=std_logic lab=pa_src}
-N 900 1230 900 1250 {lab=vss}
-C {lab_pin.sym} 900 1250 1 0 {name=l148 sig_type=std_logic lab=vss}
-T {20 um wire, preamplifier common source} 840 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=COUT
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 1200 1170 1200 1150 {lab=comp}
-C {lab_pin.sym} 1200 1150 3 0 {name=l149 sig_type=std_logic lab=comp}
-N 1200 1230 1200 1250 {lab=vss}
-C {lab_pin.sym} 1200 1250 1 0 {name=l150 sig_type=std_logic lab=vss}
-T {50 um wire to the comp buffer} 1140 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 1200 0 0 {name=CRST
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 1500 1170 1500 1150 {lab=reset}
-C {lab_pin.sym} 1500 1150 3 0 {name=l151 sig_type=std_logic lab=reset}
-N 1500 1230 1500 1250 {lab=vss}
-C {lab_pin.sym} 1500 1250 1 0 {name=l152 sig_type=std_logic lab=vss}
-T {same as COUT, to match the load} 1440 1270 0 0 0.2 0.2 {}
