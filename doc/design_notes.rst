@@ -261,6 +261,12 @@ Transient step held down by the XSPICE devices
         - 36.093 / 5.818 mV
         - 684 s
         - 29.160 / 1.188 mV
+      * - 0.45 ps, trtol 3, KLU, chgtol 1e-13, vntol 1e-5, abstol 1e-10
+        - 867 s
+        - 20.883 dB
+        - 36.099 / 5.826 mV
+        - not run
+        -
       * - 0.8 ps, trtol 7
         - 776 s
         - 20.855 dB
@@ -268,13 +274,19 @@ Transient step held down by the XSPICE devices
         - 612 s
         - 29.108 / 1.104 mV
 
-   The rx and cal decks use the second setting, which holds every figure
-   within 0.002 dB and 0.04 mV, while the third misses the 0.05 dB and 0.2 mV
-   bounds on lo_base_mv (184 against 178 mV) and comes close on the offsets.
-   The LO fundamental read from the 0.5 ps run is 179.6 against 178.2 mV, a
-   difference of the reading's interpolation rather than of the circuit. The
-   decks save only the nodes that the measurements read, and calibration
-   starts at 4 ns, once the LO offset has settled for its 2 ns reading.
+   The LO fundamental at the quad bases read 178.2 mV in the 0.4 ps run,
+   179.0 mV at 0.45 ps, 179.6 mV at 0.5 ps and 183.9 mV at 0.8 ps. Resampling
+   the 0.4 ps waveform at 0.5 ps lowers its reading, so these are differences
+   of the simulated tank, not of the reading. The rx and cal decks run at
+   0.45 ps, the largest step that holds every figure within 0.05 dB (the LO
+   level moves by 0.04 dB, the gain by 0.005 dB) and 0.2 mV (the offsets move
+   by 0.01 mV). A step above 0.45 ps saves little with a tolerance of 3,
+   because the truncation error then sets the step. The same settings at
+   0.4 ps stopped at 1.975 ns, the first falling clock edge, with "timestep too
+   small" in the quad's Q8, so a stall at a clock or code edge is not ruled
+   out at other corners and samples either. The decks save only the nodes that
+   the measurements read, and calibration starts at 4 ns, once the LO offset
+   has settled for its 2 ns reading.
 
 Layout
 ------

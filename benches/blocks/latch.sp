@@ -7,10 +7,10 @@ Comparator decisions, timing margin and kickback on the channel's baseband
 .param lo_emf=0 leak_emf=0
 
 * Drive the test input through 5 kohm a side, floating between bb_p and bb_n,
-* so that it adds no common-mode current. It steps just after the rising
-* clock edges, as the DAC does in a calibration.
+* so that it adds no common-mode current. It steps with the rising clock
+* edges, as the DAC's code does in a calibration.
 rtestp bb_p test_p 5k
-vtest test_p test_n pwl(0 0 1.15n 0 1.2n 0 3.15n 0 3.2n 0 5.15n 0 5.2n 0 7.15n 0 7.2n 0 9.5n 0)
+vtest test_p test_n pwl(0 0 1.0n 0 1.05n 0 3.0n 0 3.05n 0 5.0n 0 5.05n 0 7.0n 0 7.05n 0 9.5n 0)
 rtestn test_n bb_n 5k
 
 * Load clk_buf and comp as the SAR does in the channel benches
@@ -73,7 +73,7 @@ foreach code 0 17 32
       let swap = $run * $high
       alter vswap dc=$&swap
     end
-    alter @vtest[pwl] = [ 0 $up 1.15n $up 1.2n $down 3.15n $down 3.2n $up 5.15n $up 5.2n $down 7.15n $down 7.2n $up 9.5n $up ]
+    alter @vtest[pwl] = [ 0 $up 1.0n $up 1.05n $down 3.0n $down 3.05n $up 5.0n $up 5.05n $down 7.0n $down 7.05n $up 9.5n $up ]
     tran 5p 9.5n
     write latch.raw $probes
   end
