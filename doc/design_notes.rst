@@ -379,12 +379,14 @@ Offset left by the loads
    budget (offset bench, extracted).
 
 Latch bench input check at the fast corner
-   At ff_1v32_85 the latch bench's measurement stops on its own check,
-   because the test input at code 0 is 0.399 mV against the 0.4 mV it
-   requires. The schematic comparator with its estimated wire loads gives
-   0.398 mV in the same tree, so the drawn cell is not the cause. Read with
-   the check lowered, every one of the 24 decisions at that corner is right,
-   with a smallest margin of 766 ps (extracted). It is not mended yet.
+   At ff_1v32_85 the latch bench's measurement stopped on its own check,
+   because the test input at code 0 was 0.399 mV against the 0.4 mV it
+   requires. The schematic comparator gave 0.398 mV in the same tree, so the
+   drawn cell was not the cause. The test input stepped 0.15 ns after the
+   rising clock edge and had only 0.8 ns to settle through the baseband's
+   time constant. It now steps with the clock edge, and reaches 0.413 mV at
+   ff_1v32_85 and 0.463 mV at ss_1v08_m20, where the margins are 768 and
+   387 ps (latch bench, comparator and quad extracted, DAC schematic).
 
 Crossed corners
 ---------------
