@@ -17,6 +17,8 @@ aout [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] [code5 code4 code3 
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
 rdone cal_done 0 1meg
 
-* load clk_buf and comp with kit buffer inputs in place of the SAR's clock tree and comp flop
-xsarclk sar_clk clk_buf vdd 0 sg13g2_buf_1
-xsarcomp sar_comp comp vdd 0 sg13g2_buf_1
+* Load clk_buf and comp with the 3 fF of a kit buffer's input, which stands
+* for the SAR's clock tree and comp flop. A capacitor in place of the buffer
+* saves eight transistors in the long transients.
+xsarclk clk_buf 0 cparasitic C=3f
+xsarcomp comp 0 cparasitic C=3f

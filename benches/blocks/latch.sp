@@ -14,8 +14,8 @@ vtest test_p test_n pwl(0 0 1.0n 0 1.05n 0 3.0n 0 3.05n 0 5.0n 0 5.05n 0 7.0n 0 
 rtestn test_n bb_n 5k
 
 * Load clk_buf and comp as the SAR does in the channel benches
-xsarclk sar_clk clk_buf vdd 0 sg13g2_buf_1
-xsarcomp sar_comp comp vdd 0 sg13g2_buf_1
+xsarclk clk_buf 0 cparasitic C=3f
+xsarcomp comp 0 cparasitic C=3f
 
 .options method=gear reltol=1e-4
 
