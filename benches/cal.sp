@@ -12,7 +12,7 @@ Calibration alone, one mismatch sample
 save v(vdd) v(clk) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n)
 * Keep the analog truncation tolerance at 3 rather than the 1 that ngspice sets
 * for XSPICE devices. With it, steps of 0.45 ps and the looser charge and
-* voltage tolerances above, the figures stay within 0.04 dB and 0.01 mV of the
+* voltage tolerances above, the figures stay within 0.04 dB and 0.03 mV of the
 * 0.4 ps runs at 1.6 times less CPU (design notes, transient step).
 set xtrtol=3
 tran 0.45p 38n 0 0.45p

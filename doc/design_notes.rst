@@ -265,8 +265,8 @@ Transient step held down by the XSPICE devices
         - 867 s
         - 20.883 dB
         - 36.099 / 5.826 mV
-        - not run
-        -
+        - 577 s
+        - 29.176 / 1.208 mV
       * - 0.8 ps, trtol 7
         - 776 s
         - 20.855 dB
@@ -280,7 +280,7 @@ Transient step held down by the XSPICE devices
    of the simulated tank, not of the reading. The rx and cal decks run at
    0.45 ps, the largest step that holds every figure within 0.05 dB (the LO
    level moves by 0.04 dB, the gain by 0.005 dB) and 0.2 mV (the offsets move
-   by 0.01 mV). A step above 0.45 ps saves little with a tolerance of 3,
+   by at most 0.03 mV). A step above 0.45 ps saves little with a tolerance of 3,
    because the truncation error then sets the step. The same settings at
    0.4 ps stopped at 1.975 ns, the first falling clock edge, with "timestep too
    small" in the quad's Q8, so a stall at a clock or code edge is not ruled
