@@ -58,3 +58,29 @@ def test_garbled_value_fails():
 def test_missing_file_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_resistors_join_with_summed_width():
+    lines, count, units, _ = merge_fingers.merge_resistors((CASES / "resistors.spice").read_text().splitlines())
+    assert (count, units) == (3, 5)
+    joined = [line for line in lines if line.startswith("X0 ")]
+    assert joined == ["X0 vdd degen1 vss rppd w=6e-06 l=30.5u b=0"]
+    assert not any(line.startswith(("X1 ", "X4 ")) for line in lines)
+
+
+def test_resistors_with_both_ends_on_one_net_are_left_out():
+    lines, _, _, dummies = merge_fingers.merge_resistors((CASES / "resistors.spice").read_text().splitlines())
+    assert dummies == 2
+    assert not any(line.startswith(("X3 ", "X5 ")) for line in lines)
+
+
+def test_unpaired_resistors_and_other_elements_are_kept():
+    lines, _, _, _ = merge_fingers.merge_resistors((CASES / "resistors.spice").read_text().splitlines())
+    assert "X2 vdd degen0 vss rppd l=30.5u w=2u b=0" in lines
+    assert "X6 vdd degen1 vss rppd l=15u w=2u b=0" in lines
+    assert lines[-3].startswith("X7 ") and lines[-2] == "C0 degen1 vss 2.5e-15"
+
+
+def test_resistor_without_length_fails():
+    with pytest.raises(merge_fingers.MergeError):
+        merge_fingers.merge_resistors([".subckt c a b", "X0 a b 0 rppd w=2u", ".ends"])
