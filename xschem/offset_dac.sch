@@ -440,20 +440,3 @@ C {lab_pin.sym} 2880 1360 0 0 {name=l_M08_G lab=code0_n}
 C {lab_pin.sym} 2920 1390 0 1 {name=l_M08_S lab=vss}
 C {lab_pin.sym} 2920 1360 0 1 {name=l_M08_B lab=vss}
 T {same as M06} 2840 1410 0 0 0.15 0.15 {}
-T {Wire loads} 200 1510 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1620 0 0 {name=C1 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 200 1590 0 1 {name=l_C1_c0 lab=bbp}
-C {lab_pin.sym} 200 1650 0 1 {name=l_C1_c1 lab=vss}
-T {switch drains to the load} 140 1670 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 500 1620 0 0 {name=C2 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 500 1590 0 1 {name=l_C2_c0 lab=bbn}
-C {lab_pin.sym} 500 1650 0 1 {name=l_C2_c1 lab=vss}
-T {switch drains to the load} 440 1670 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1620 0 0 {name=C3 model=cparasitic spiceprefix=X C=10f}
-C {lab_pin.sym} 800 1590 0 1 {name=l_C3_c0 lab=vbp}
-C {lab_pin.sym} 800 1650 0 1 {name=l_C3_c1 lab=vdd}
-T {gate line to the reference copy} 740 1670 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1620 0 0 {name=C4 model=cparasitic spiceprefix=X C=20f}
-C {lab_pin.sym} 1100 1590 0 1 {name=l_C4_c0 lab=unit_gate}
-C {lab_pin.sym} 1100 1650 0 1 {name=l_C4_c1 lab=vdd}
-T {gate line across the unit array} 1040 1670 0 0 0.15 0.15 {}
