@@ -195,6 +195,60 @@ LO at the quad bases with the drawn cells
    transient with the extracted cells gives 179, 210 and 157 mV at
    tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 
+Offset DAC gate drive slowed by its wiring
+   In the first drawing of offset_dac the drivers sat in a strip east of the
+   switch pairs, and drive_p and drive_n ran back to the switches on
+   adjacent Metal2 tracks about 19 um long. Each drive node got 6 to 10 fF
+   of wiring, 3.9 fF of it between drive_p and drive_n, which switch in
+   opposite directions. The 0.3 um loads of bits 0 to 3 then lifted their
+   switch gates up to 0.4 ns late, the bits overlapped on bbp, and the step
+   error was 0.88 LSB at tt_1v20_27 and 0.96 LSB at ss_1v08_m20 (dacstep
+   bench, offset_dac extracted), against 0.05 and 0.09 LSB on the schematic.
+   Each switch pair now has its load and pull-down right below it, mirrored
+   about the pair, and each load takes the other node on its gate through a
+   poly bend and a short Metal2 crossing. The drive nodes carry 1.4 to 3.5 fF.
+
+Pass gate output on a longer wire than the inverter output
+   With the drive fixed, the error at ss_1v08_m20 was still 0.46 LSB. Taking
+   the capacitance of code_d alone out of the extracted netlist brought it to
+   0.14 LSB, while taking out that of the source nodes or of the code inputs
+   left 0.32 and 0.35 LSB. code_d ran 8 um from the pass gate east of the
+   pair to the pull-down on the west, code_n 5 um, on adjacent tracks with
+   1.8 fF between them. The pass gate now sits west of the pair, next to the
+   pull-down that it feeds, so code_d and code_n have equal 4.7 um wires on
+   the two halves of one track (0.29 LSB). The track beside them is left
+   empty and the code inputs come in on Metal4, which leaves code_d and
+   code_n at 1.2 to 1.75 fF. The error is now 0.12, 0.19 and 0.12 LSB at
+   tt_1v20_27, ss_1v08_m20 and ff_1v32_85 (dacstep bench, extracted).
+
+nBuLay under every tapped well
+   Magic writes nBuLay under every NWell that holds a tap, and on reading the
+   GDS back it takes a tapped well under 2.28 um wide for the base of a PNP.
+   Bit 0's well of 2.12 um came back as PNPs, and LVS found its PMOS
+   missing. Each band's well is now at least 2.62 um tall. The same nBuLay
+   failed NBL.b (1.5 um between nBuLay of one net) between the unit array's
+   well and the reference's, 1.3 um apart (now 1.65 um), and NBL.e (1 um to
+   unrelated N+ Activ) at the pass gate NMOS of bit 3, 0.66 um below the
+   well. Neither of its nets reaches vdd through the deck's connectivity, so
+   the deck takes it as unrelated. It is placed lower.
+
+Operating point at code 63 with a merged dummy resistor
+   The dac and dacstep benches lost their operating point at code 63 at
+   ff_1v32_85 (gmin and source stepping failed, and the HBT thermal nodes
+   went to NaN) once layout/merge_fingers.py joined the five dummy rppd of
+   the resistor array, both ends on vdd, into one device. The unmerged
+   netlist converged, and so did either merge alone. A resistor with both
+   ends on one net carries no current, so the merge leaves it out, and both
+   benches converge (dac span 120.27 mV at ff_1v32_85).
+
+Small slips in the offset DAC drawing
+   M1.a found a 0.03 um sliver where a vdd strap of MR1 stopped short of the
+   last source strip. M3.d and M2.b found a code via stack with a Metal3 pad
+   under 0.144 um2 and a Metal2 notch beside the next via, and the stack now
+   sits on that via. After the vss line moved west, LVS found the last source
+   strip of MR2 and MR3 open, because their vss buses stopped at the line.
+   The buses now always span the row.
+
 Crossed corners
 ---------------
 
