@@ -1,7 +1,7 @@
 Calibration alone, one mismatch sample
 
 * no tone
-.param tone_emf=0 tone_start=38n
+.param tone_emf=0 tone_start=48n
 .include sources.inc
 .include sar.inc
 
@@ -15,6 +15,6 @@ save v(vdd) v(clk) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(co
 * voltage tolerances above, the figures stay within 0.04 dB and 0.03 mV of the
 * 0.4 ps runs at 1.6 times less CPU (design notes, transient step).
 set xtrtol=3
-tran 0.45p 38n 0 0.45p
+tran 0.45p 48n 0 0.45p
 write cal.raw
 .endc

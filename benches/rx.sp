@@ -1,7 +1,7 @@
 Whole channel: calibration, then conversion of a 61 GHz tone
 
-* -50 dBm tone from 38 ns
-.param tone_emf=2m tone_start=38n
+* -50 dBm tone from 48 ns
+.param tone_emf=2m tone_start=48n
 .include sources.inc
 .include sar.inc
 
@@ -15,18 +15,18 @@ save v(vdd) i(vsupply) v(xrx.lop) v(xrx.lon) v(rf_emf) v(clk) v(cal_en) v(cal_do
 * voltage tolerances above, the figures stay within 0.04 dB and 0.03 mV of the
 * 0.4 ps runs at 1.6 times less CPU (design notes, transient step).
 set xtrtol=3
-tran 0.45p 60n 0 0.45p
+tran 0.45p 70n 0 0.45p
 * a plain copy keeps its voltage type, so the raw file names it v(lo_base_p)
 let lo_base_p = v(xrx.lop)
 let lo_base_n = v(xrx.lon)
 write rx.raw v(vdd) i(vsupply) v(rf_emf) v(clk) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n) lo_base_p lo_base_n
 
 * final code and cal_done, in the log
-meas tran code5_end find v(code5) at=59.5n
-meas tran code4_end find v(code4) at=59.5n
-meas tran code3_end find v(code3) at=59.5n
-meas tran code2_end find v(code2) at=59.5n
-meas tran code1_end find v(code1) at=59.5n
-meas tran code0_end find v(code0) at=59.5n
-meas tran cal_done_end find v(cal_done) at=59.5n
+meas tran code5_end find v(code5) at=69.5n
+meas tran code4_end find v(code4) at=69.5n
+meas tran code3_end find v(code3) at=69.5n
+meas tran code2_end find v(code2) at=69.5n
+meas tran code1_end find v(code1) at=69.5n
+meas tran code0_end find v(code0) at=69.5n
+meas tran cal_done_end find v(cal_done) at=69.5n
 .endc

@@ -3,9 +3,9 @@
 * Release reset at 1 ns and raise cal_en at 4 ns, as soon as the LO and its
 * self-mixing offset have settled for the 2 ns reading before calibration.
 * The bias is settled from the operating point. Lower cal_en one clock after
-* cal_done (33 ns).
+* cal_done (43 ns).
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 34n {vdd} 34.05n 0)
+ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 44n {vdd} 44.05n 0)
 
 * SAR and its bridges, all at 10 ps: the 1 ns default would eat half a clock.
 * The SAR takes the buffered clock from rx, the same edge that the comparator sees.

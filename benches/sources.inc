@@ -30,5 +30,16 @@ vclk clk_emf 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
 rclk clk_emf clk 50
 cclk clk 0 5f
 
+* Operating point: the bias generator's two loops also hold at zero current,
+* and Newton's first step from all nodes at 0 V leaves NaN in the HBT thermal
+* nodes; from there the ops of the extracted channel failed at some corners
+* (design notes, operating point of the extracted channel). Start the loops
+* near their working point, about a PMOS Vsg below vdd and an HBT Vbe above
+* ground, and take smaller gmin steps.
+.nodeset v(xrx.xbias.ptat_gate)={vdd - 0.47} v(xrx.xbias.vbe_gate)={vdd - 0.48}
+.nodeset v(xrx.xbias.ptat_base)=0.8 v(xrx.xbias.ptat_emit)=0.056
+.nodeset v(xrx.xbias.vbe_res)=0.77 v(xrx.xbias.vbe_coll)=0.8
+.options gminfactor=3
+
 * channel
 xrx rf_in lo_p lo_n bb_p bb_n clk clk_buf code5 code4 code3 code2 code1 code0 swap comp vdd 0 rx

@@ -387,6 +387,13 @@ Latch bench input check at the fast corner
    time constant. It now steps with the clock edge, and reaches 0.413 mV at
    ff_1v32_85 and 0.463 mV at ss_1v08_m20, where the margins are 768 and
    387 ps (latch bench, comparator and quad extracted, DAC schematic).
+   With the DAC extracted as well, the input at ff_1v32_85 fell to 0.386 mV,
+   because the source nodes of the DAC's unit sources load bb_p and bb_n
+   (next entry under Offset DAC) and slow the baseband to a time constant near
+   0.45 ns. The test input now steps 0.3 ns before the rising clock edge,
+   after the last decision has resolved. It reaches 0.413 mV at ff_1v32_85 and
+   0.459 mV at ss_1v08_m20, with margins of 768 and 375 ps (latch bench, all
+   four core cells extracted).
 
 Offset DAC gate drive slowed by its wiring
    In the first drawing of offset_dac the drivers sat in a strip east of the
@@ -442,6 +449,26 @@ Small slips in the offset DAC drawing
    strip of MR2 and MR3 open, because their vss buses stopped at the line.
    The buses now always span the row.
 
+Operating point of the extracted channel
+   With all four core cells extracted, the first run of the whole
+   configuration lost the operating point of six benches: dac and dacstep at
+   ss_1v08_m20, and s11, stress, noise and latch at ff_1v32_85. Every log
+   shows NaN reaching an HBT thermal node in the first Newton iteration, then
+   failed gmin and source stepping and a transient operating point that never
+   finished, so noise and latch ran into their time-out. The schematic, and
+   each cell extracted alone, converged, so the cause is not one device but
+   the order in which the solver meets the nodes. Tying the floating dummy
+   nets, ``klu``, ``rshunt``, ``pivtol`` and ``itl1`` each failed on the dac
+   bench at ss_1v08_m20. ``noopiter`` mended dac but not dacstep,
+   ``gminfactor=3`` mended dac and dacstep but not latch, and a ``.nodeset``
+   that starts the bias generator's two loops near their working point mended
+   dac, latch and s11 but not dacstep. The loops also hold at zero current,
+   which is why the solver wanders. benches/sources.inc now gives both the
+   nodeset and ``gminfactor=3`` to every channel bench, and all six converge
+   (for example dac span 102.06 mV at ss_1v08_m20, latch at ff_1v32_85 in
+   304 s of CPU). The reltol of 1e-4 in dacstep and the merged dummy
+   resistor of the earlier entry were workarounds for the same fault.
+
 Crossed corners
 ---------------
 
@@ -474,6 +501,43 @@ Switches that broke before they made
    transition one gate of each pair stays below 0.16 V, and a source node
    rises by at most 12 mV. The error is now 0.09 LSB at ss_1v08_m20, 0.05 LSB
    at tt_1v20_27 and 0.04 LSB at ff_1v32_85.
+
+Large steps unsettled at the comparator's decision
+   With the core extracted, one of the 20 mismatch samples (sample 4) ended
+   8.72 mV off at ss_1v08_m20 (cal bench, CI run of the whole configuration),
+   against the 8 mV row. Its trace showed the search at code 24, one clock
+   after the step from 16, taking bb_p - bb_n as -0.6 mV while it settled to
+   +7.6 mV, so both passes kept bit 3 and ended at code 24. The step from 24
+   to 20 was 53 % unsettled at the decision and the step from 16 to 24 about
+   a third, against the 0.27 LSB of the one-LSB step that the dac_settling row
+   measures. Each switch sits in triode between its unit's drain and bb_p or
+   bb_n, so every unit's drain capacitance hangs on the baseband. The extracted
+   source nodes carry 1.16 pF of wiring (src5 alone 484 fF, mostly to the
+   degeneration nodes of the interleaved units) beside the devices' own, and
+   with the quad loads this gives bb_p - bb_n a time constant near 0.45 ns.
+   The bit that turns off also lags, because its gate is lifted only after the
+   other gate has fallen. A cascode would isolate the drains, but the units
+   have about 130 mV of drain-source voltage at ss_1v08_m20 and the quad's
+   collectors cannot sit lower. The SAR now waits one clock after every step of
+   16, 8 and 4 codes and after the return to code 32, and ignores that clock's
+   decision. A calibration takes 20 clocks instead of 15, the limit of the
+   calibration_clocks row. With waits after the steps of 16 and 8 codes alone,
+   sample 4 ended 7.97 mV off, because the step of 4 codes was still half
+   unsettled. With all four waits the first four samples end between 0.10 and
+   2.54 mV off (cal bench, ss_1v08_m20, core extracted). The calibration
+   transient is now 48 ns long instead of 38 ns, longer than the 40 ns that
+   the specification gives each run of ``make cal-mc``. This is listed in
+   signoff/pending.
+
+Drivers as skewed inverters
+   Making each switch driver a pair of skewed inverters (the loads' gates on
+   the pull-downs' inputs instead of the other drive node) lifts the turning
+   off gate at once. In the dacstep deck with the LO off at ss_1v08_m20
+   (schematic DAC) the error of the step from 24 to 20 fell from 30 to 16 %
+   and of the step from 24 to 16 from 18 to 10 %, while the lower gate of each
+   pair stayed below 0.25 V. The change needs the driver wiring of the drawn
+   DAC redone and was not made. It would shorten the waits' need, not remove
+   it, because the source-node time constant stays.
 
 Cross-coupled NOR gates too slow to turn a switch off
    The first make-before-break drive was a pair of cross-coupled NOR gates.

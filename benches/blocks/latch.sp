@@ -7,10 +7,12 @@ Comparator decisions, timing margin and kickback on the channel's baseband
 .param lo_emf=0 leak_emf=0
 
 * Drive the test input through 5 kohm a side, floating between bb_p and bb_n,
-* so that it adds no common-mode current. It steps with the rising clock
-* edges, as the DAC's code does in a calibration.
+* so that it adds no common-mode current. It steps 0.3 ns before the rising
+* clock edges, after the last decision has resolved, because the DAC's source
+* nodes give bb_p - bb_n a time constant near 0.45 ns and the level must have
+* settled when the comparator takes it at the falling edge.
 rtestp bb_p test_p 5k
-vtest test_p test_n pwl(0 0 1.0n 0 1.05n 0 3.0n 0 3.05n 0 5.0n 0 5.05n 0 7.0n 0 7.05n 0 9.5n 0)
+vtest test_p test_n pwl(0 0 0.7n 0 0.75n 0 2.7n 0 2.75n 0 4.7n 0 4.75n 0 6.7n 0 6.75n 0 9.5n 0)
 rtestn test_n bb_n 5k
 
 * Load clk_buf and comp as the SAR does in the channel benches
@@ -73,7 +75,7 @@ foreach code 0 17 32
       let swap = $run * $high
       alter vswap dc=$&swap
     end
-    alter @vtest[pwl] = [ 0 $up 1.0n $up 1.05n $down 3.0n $down 3.05n $up 5.0n $up 5.05n $down 7.0n $down 7.05n $up 9.5n $up ]
+    alter @vtest[pwl] = [ 0 $up 0.7n $up 0.75n $down 2.7n $down 2.75n $up 4.7n $up 4.75n $down 6.7n $down 6.75n $up 9.5n $up ]
     tran 5p 9.5n
     write latch.raw $probes
   end

@@ -11,15 +11,15 @@ xbufclk clk clk_drv vdd 0 sg13g2_buf_4
 * Bias the comparator's preamplifier from the channel's own bias generator
 xbias bias1 bias2 bias_gm vtail_lo vtail_q vbp vdd 0 bias_gen
 
-* Run three calibrations 50 ns apart, each with rst_n low for 2 ns and cal_en
-* high from 6 ns to 40 ns, then low to show that the code holds
-vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd} 50n {vdd} 50.05n 0 52n 0 52.05n {vdd}
-+ 100n {vdd} 100.05n 0 102n 0 102.05n {vdd})
-ven cal_en 0 pwl(0 0 6n 0 6.05n {vdd} 40n {vdd} 40.05n 0 56n 0 56.05n {vdd}
-+ 90n {vdd} 90.05n 0 106n 0 106.05n {vdd} 140n {vdd} 140.05n 0)
+* Run three calibrations 60 ns apart, each with rst_n low for 2 ns and cal_en
+* high from 6 ns to 50 ns, then low to show that the code holds
+vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd} 60n {vdd} 60.05n 0 62n 0 62.05n {vdd}
++ 120n {vdd} 120.05n 0 122n 0 122.05n {vdd})
+ven cal_en 0 pwl(0 0 6n 0 6.05n {vdd} 50n {vdd} 50.05n 0 66n 0 66.05n {vdd}
++ 110n {vdd} 110.05n 0 126n 0 126.05n {vdd} 170n {vdd} 170.05n 0)
 
 * Start the three calibrations from +40 mV, -40 mV and +2 mV
-voffset offset 0 pwl(0 40m 50n 40m 50.05n -40m 100n -40m 100.05n 2m)
+voffset offset 0 pwl(0 40m 60n 40m 60.05n -40m 120n -40m 120.05n 2m)
 
 * Give the SAR and the bridges 10 ps delays, because their 1 ns defaults take half a clock
 .model sar d_cosim simulation="$ROOT/build/cosim/cal_sar.so" delay=10p
@@ -66,7 +66,7 @@ xcomp bbp bbn swap clk comp vtail_q vdd 0 comparator
 
 .control
 save v(vdd) v(clk) v(rst_n) v(cal_en) v(comp) v(swap) v(cal_done) v(code) v(bbp) v(bbn) v(offset)
-tran 2p 150n
+tran 2p 180n
 write sarloop.raw
 let vmid = 0.5 * mean(v(vdd))
 let bbdiff = v(bbp) - v(bbn)
@@ -84,12 +84,12 @@ echo "cal_done_before_cal_en = $&done_value"
 
 * Measure the final code, cal_done, the residual bbp - bbn and the code 8 ns after cal_en falls
 foreach run 0 1 2
-  let start = $run * 50n
+  let start = $run * 60n
   let t_en = start + 5n
-  let t_code = start + 39.5n
-  let t_from = start + 37n
-  let t_to = start + 39n
-  let t_hold = start + 48n
+  let t_code = start + 49.5n
+  let t_from = start + 47n
+  let t_to = start + 49n
+  let t_hold = start + 58n
   meas tran en_time_$run when v(cal_en)=$&vmid rise=1 td=$&t_en
   meas tran done_time_$run when v(cal_done)=$&vmid rise=1 td=$&t_en
   meas tran code_end_$run find v(code) at=$&t_code

@@ -64,7 +64,7 @@ The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog m
 | cal_done | out | high once the code is set |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock, searches bit 5 to bit 0 in clocks 2 to 7, swaps the comparator inputs and searches again in clocks 9 to 14, and sets the rounded mean of the two results at clock 15, when it raises cal_done. The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. Raise cal_en again to calibrate.
+While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock and searches bit 5 to bit 0 in clocks 2 to 10. At clock 10 it also loads code 32 again and swaps the comparator inputs, it searches again in clocks 12 to 20, and at clock 20 it sets the rounded mean of the two results and raises cal_done. The clock after each step of 16, 8 or 4 codes and after the return to code 32 is a wait whose decision is not used, because the DAC needs more than 1 ns to settle those steps (doc/design_notes.rst, Offset DAC). The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. Raise cal_en again to calibrate.
 
 The comparator evaluates while clk_buf is low. comp is high when bb_p is above bb_n (swap low) and is valid from the decision until the SAR has sampled it on the next rising edge of clk_buf, after which it returns low for the rest of the high phase. The latch bench holds every 0.5 mV decision, at codes 0, 17 and 32 with swap low and high, to be settled at the SAR's comp input at least 150 ps before that edge, and prints how long comp holds after it (146 ps at ff_1v32_85).
 
