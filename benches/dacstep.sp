@@ -5,7 +5,7 @@ DAC step from code 31 to 32 and back, read at the comparator's sampling edge
 .include sources.inc
 
 * code word, stepped 20 to 40 ps after the rising clock edges at 3 ns and 7 ns as the SAR's outputs are
-.param code_from=31 code_to=32 step_up=3n step_down=7n
+.param code_from=31 code_to=32 step_up=3.025n step_down=7.025n
 .func bit(word, index) {floor(word / pow(2, index)) - 2 * floor(word / pow(2, index + 1))}
 .func level(index) {vdd * bit(code_from, index)}
 .func stepped(index) {vdd * bit(code_to, index)}

@@ -25,8 +25,10 @@ rbb bb_p bb_load 2k
 vbb bb_load bb_n dc 0
 cbb bb_p bb_n 100f
 
-* 500 MHz clock from 50 ohm, rising edges at odd nanoseconds
-vclk clk_emf 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+* 500 MHz clock from 50 ohm, rising edges at odd nanoseconds. It starts
+* high, so that the operating point finds the comparator in reset and not
+* balanced on its latch.
+vclk clk_emf 0 pulse({vdd} 0 0 50p 50p 0.95n 2n)
 rclk clk_emf clk 50
 cclk clk 0 5f
 

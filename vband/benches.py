@@ -169,6 +169,9 @@ def _decisions(plot, idle, swap):
 
     decisions = []
     for fall in falls:
+        # The clock starts high, so its first fall ends no SAR cycle
+        if not len(rises) or fall < rises[0]:
+            continue
         later = rises[rises > fall]
         if not len(later) or later[0] > t[-1] - 50e-12:
             continue

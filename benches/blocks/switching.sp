@@ -15,7 +15,10 @@ vlop lo_src_p 0 sin(0 {lo_emf} {lo_freq} 0 0 0)
 vlon lo_src_n 0 sin(0 {lo_emf} {lo_freq} 0 0 180)
 rlop lo_src_p lo_inp 50
 rlon lo_src_n lo_inn 50
-xlo lo_inp lo_inn lo_outp lo_outn vtail_lo vdd 0 lo_buffer
+* each tail's current returns through its own ground probe, whatever the
+* extraction names the device
+xlo lo_inp lo_inn lo_outp lo_outn vtail_lo vdd lo_ground lo_buffer
+vlo_ground lo_ground 0 0
 xt4 lo_outp vdd lo_outn lop vdd lon xfmr_ct lp=400p ls=400p
 
 * stand in for the Gm stage with RF current into the T3 primary
@@ -23,7 +26,8 @@ irf rf_p rf_n sin(0 {rf_peak} {rf_freq})
 xt3 rf_p vdd rf_n ep_coil tap en_coil xfmr_ct lp=165p ls=390p
 vsense_ep ep_coil ep 0
 vsense_en en_coil en 0
-xquad ep en tap lop lon bbp bbn vtail_q vdd 0 quad
+xquad ep en tap lop lon bbp bbn vtail_q vdd quad_ground quad
+vquad_ground quad_ground 0 0
 
 * drive the code through kit buffers
 vcode5 code5_src 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
@@ -69,8 +73,8 @@ let q9_vbc = v(xlo.basep) - v(lo_outn)
 let q10_vbc = v(xlo.basen) - v(lo_outp)
 let quad_tail_drain_v = v(tap)
 let lo_tail_drain_v = v(xlo.emit)
-let quad_tail_ma = 1000 * @n.xquad.xm1.nsg13_lv_nmos[ids]
-let lo_tail_ma = 1000 * @n.xlo.xm1.nsg13_lv_nmos[ids]
+let quad_tail_ma = 1000 * i(vquad_ground)
+let lo_tail_ma = 1000 * i(vlo_ground)
 let drop_bbp_v = v(vdd) - v(bbp)
 let drop_bbn_v = v(vdd) - v(bbn)
 let idle_supply_ma = 1000 * i(vsupply)
@@ -80,16 +84,16 @@ print q5_vbc q6_vbc q7_vbc q8_vbc q9_vbc q10_vbc
 print quad_tail_drain_v lo_tail_drain_v quad_tail_ma lo_tail_ma
 print drop_bbp_v drop_bbn_v idle_supply_ma
 
-* convert for two IF periods after 2 ns of settling
+* convert for one IF period after 2 ns of settling
 save v(lop) v(lon) v(bbp) v(bbn) v(ep) v(en) v(tap) v(lo_outp) v(lo_outn) v(xlo.emit)
 + v(xlo.basep) v(xlo.basen) i(vsense_ep) i(vsense_en) i(vsupply)
-tran 0.4p 22n 0 0.4p
+tran 0.4p 12n 0 0.4p
 
 * measure the LO at the quad bases
-meas tran lop_max max v(lop) from=20n to=22n
-meas tran lop_min min v(lop) from=20n to=22n
-meas tran lon_max max v(lon) from=20n to=22n
-meas tran lon_min min v(lon) from=20n to=22n
+meas tran lop_max max v(lop) from=10n to=12n
+meas tran lop_min min v(lop) from=10n to=12n
+meas tran lon_max max v(lon) from=10n to=12n
+meas tran lon_min min v(lon) from=10n to=12n
 let lo_peak_lop_v = (lop_max - lop_min) / 2
 let lo_peak_lon_v = (lon_max - lon_min) / 2
 print lo_peak_lop_v lo_peak_lon_v
@@ -99,26 +103,26 @@ let vbc_q5 = v(lop) - v(bbp)
 let vbc_q6 = v(lon) - v(bbn)
 let vbc_q9 = v(xlo.basep) - v(lo_outn)
 let vbc_q10 = v(xlo.basen) - v(lo_outp)
-meas tran quad_vbc_max_a max vbc_q5 from=2n to=22n
-meas tran quad_vbc_max_b max vbc_q6 from=2n to=22n
-meas tran lo_vbc_max_a max vbc_q9 from=2n to=22n
-meas tran lo_vbc_max_b max vbc_q10 from=2n to=22n
-meas tran quad_tail_drain_avg avg v(tap) from=2n to=22n
-meas tran lo_tail_drain_avg avg v(xlo.emit) from=2n to=22n
+meas tran quad_vbc_max_a max vbc_q5 from=2n to=12n
+meas tran quad_vbc_max_b max vbc_q6 from=2n to=12n
+meas tran lo_vbc_max_a max vbc_q9 from=2n to=12n
+meas tran lo_vbc_max_b max vbc_q10 from=2n to=12n
+meas tran quad_tail_drain_avg avg v(tap) from=2n to=12n
+meas tran lo_tail_drain_avg avg v(xlo.emit) from=2n to=12n
 
 * take the IF amplitude and the emitter RF current by quadrature
 let out_diff = v(bbp) - v(bbn)
 let if_cos = out_diff * cos(2 * pi * if_freq * time)
 let if_sin = out_diff * sin(2 * pi * if_freq * time)
-meas tran if_cos_int integ if_cos from=2n to=22n
-meas tran if_sin_int integ if_sin from=2n to=22n
-let if_peak_mv = 1000 * 2 * sqrt(if_cos_int^2 + if_sin_int^2) / 20e-9
+meas tran if_cos_int integ if_cos from=2n to=12n
+meas tran if_sin_int integ if_sin from=2n to=12n
+let if_peak_mv = 1000 * 2 * sqrt(if_cos_int^2 + if_sin_int^2) / 10e-9
 let emitter_current = (i(vsense_ep) - i(vsense_en)) / 2
 let rf_cos = emitter_current * cos(2 * pi * rf_freq * time)
 let rf_sin = emitter_current * sin(2 * pi * rf_freq * time)
-meas tran rf_cos_int integ rf_cos from=2n to=22n
-meas tran rf_sin_int integ rf_sin from=2n to=22n
-let emitter_rf_ma = 1000 * 2 * sqrt(rf_cos_int^2 + rf_sin_int^2) / 20e-9
+meas tran rf_cos_int integ rf_cos from=2n to=12n
+meas tran rf_sin_int integ rf_sin from=2n to=12n
+let emitter_rf_ma = 1000 * 2 * sqrt(rf_cos_int^2 + rf_sin_int^2) / 10e-9
 let gain_source_ohm = if_peak_mv / 1000 / rf_peak
 let gain_source_dbohm = 20 * log10(gain_source_ohm)
 let gain_emitter_ohm = if_peak_mv / emitter_rf_ma
@@ -127,7 +131,7 @@ print if_peak_mv emitter_rf_ma
 print gain_source_ohm gain_source_dbohm gain_emitter_ohm gain_emitter_dbohm
 
 * average the supply current
-meas tran supply_avg avg i(vsupply) from=2n to=22n
+meas tran supply_avg avg i(vsupply) from=2n to=12n
 let supply_ma = 1000 * supply_avg
 print supply_ma
 .endc

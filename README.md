@@ -36,7 +36,7 @@ Every figure below comes from the schematic netlists (xschem leaf cells with est
 | Comparator timing margin, 0.5 mV decisions | at least 150 ps | 654 ps | 359 ps | 753 ps | latch |
 | Kickback left after the swap | at most 0.3 LSB | 0.01 LSB | 0.04 LSB | 0.05 LSB | latch |
 
-To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench, the OpenROAD flow of the SAR and the drawn core) are listed in `signoff/pending`.
+To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench and the OpenROAD flow of the SAR) are listed in `signoff/pending`, with every other open item.
 
 ## Using it
 
@@ -48,6 +48,21 @@ make test                    # pytest, then signoff run on every configuration
 ```
 
 `make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+
+## Layout
+
+The four cells of the core are drawn, each by one Magic Tcl script in `layout/` that places the kit's PCells (made by `layout/pcell.py` through KLayout) and draws the wires between them. The rest of the channel (LNA, transconductor, bias generator, transformers) is simulated from its schematic.
+
+| Cell | Size (um) | Area (um2) | Matching |
+|---|---|---|---|
+| quad | 82.9 x 13.8 | 1144 | four HBTs as a cross-coupled common-centroid quad with equal straps, the two rppd loads side by side |
+| lo_buffer | 29.8 x 25.4 | 757 | Q9 and Q10 mirrored about one axis |
+| offset_dac | 190.8 x 154.6 | 29488 | unit sources in a common-centroid array with a ring of dummies, each bit spread symmetrically about the centre |
+| comparator | 26.8 x 45.4 | 1217 | input pair as one common-centroid row of 32 fingers, latch as four units A B A B in two rows, swap switches in one row with inp and inn each on both sides of the axis |
+
+![quad](doc/layout_quad.png) ![lo_buffer](doc/layout_lo_buffer.png) ![comparator](doc/layout_comparator.png) ![offset_dac](doc/layout_offset_dac.png)
+
+`make core-lvs` runs DRC and LVS of the four cells (`signoff run signoff/core.toml --only drawn`), and `make core-pex` extracts them with their capacitance to `build/extracted/` and joins each MOS's fingers and each parallel resistor's units again into `build/merged/` (layout/merge_fingers.py), because a device for every finger would cost the long transients half again their CPU time. Every row of `signoff/vband.toml` runs on those merged netlists. The wires between the cells, which no drawn cell contains, carry estimated loads in `spice/rx_core.spice`. `signoff/core.toml` signs off the drawn core alone: DRC, LVS, extraction and the DAC's span into the quad loads (coredac bench). `make layout-plots` redraws the pictures above.
 
 ## Interface
 
@@ -80,6 +95,7 @@ Keep cal_en low for at least 500 ns after the supply reaches its final value, be
 | benches | ngspice decks of the specification's rows, and channel.toml with the cells, models and benches that every configuration includes; blocks/ holds the block bring-up benches |
 | vband | Python measurements that read the raw files and print figures |
 | tests | pytest tests of the measurements, with their own input decks in tests/cases |
-| signoff | the configuration, the locked limits and the pending list |
+| layout | one Magic script a core cell, the PCell maker, the finger merger and the plotter |
+| signoff | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | crossed | the crossed-corner configuration and the scripts of `make crossed` (doc/crossed_corners.rst) |
-| doc | design review and design notes |
+| doc | design review, design notes, crossed corners and the layout pictures |
