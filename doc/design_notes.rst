@@ -467,7 +467,14 @@ Operating point of the extracted channel
    nodeset and ``gminfactor=3`` to every channel bench, and all six converge
    (for example dac span 102.06 mV at ss_1v08_m20, latch at ff_1v32_85 in
    304 s of CPU). The reltol of 1e-4 in dacstep and the merged dummy
-   resistor of the earlier entry were workarounds for the same fault.
+   resistor of the earlier entry were workarounds for the same fault. At the
+   crossings ss_1v32_m20 and tt_bcs_1v32_85 the latch bench still lost one of
+   its many operating points (make crossed). The comparator evaluates while
+   its clock is low, and the bench clock started low, so every operating point
+   found the StrongARM latch balanced between its two states with almost no
+   input. The bench clock now starts high, with the comparator in reset, and
+   its edges come 25 ps later. With that change alone the dac bench at
+   ss_1v08_m20 converges in 12 s.
 
 Crossed corners
 ---------------
