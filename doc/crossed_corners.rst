@@ -82,9 +82,12 @@ every run is printed, and make fails if any run failed or did not run.
 Every run has its own folder, ``build/crossed/BENCH.CORNER``, so two runs can
 go at once. Its log is ``build/crossed/BENCH.CORNER.log``. A run passes when
 ``signoff sim`` exits 0, which it does only when every row of that bench is
-met at that corner. Each run uses one core, so keep to ``-j2`` on a shared
-machine. The switching bench takes 9 to 15 minutes of CPU a run and stress
-about 2 minutes, while frontend, startup and stability take seconds.
+met at that corner. Each run uses one core. The crossed configuration sets
+``patience = 3``, which triples every time-out, so that many runs can share
+the machine. With the core extracted, the switching bench takes 12 to 15
+minutes of CPU a run, latch, sarloop and stress about 4 to 5 minutes, and
+frontend, dac, startup and stability seconds. ``crossed/tables`` prints the
+tables below from the logs in ``build/crossed``.
 
 The vce_max row sets VDD to 1.32 V, so the stress bench runs at 1.32 V at
 every crossing, with that crossing's devices and temperature. The frontend
@@ -94,181 +97,52 @@ figures there.
 Results
 -------
 
-Every figure below is from the schematic (xschem leaf cells with estimated
-wire loads). The crossings come from ``make crossed`` runs. The locked
-corners, given for comparison, come from ``signoff sim signoff/vband.toml``
-runs of the same benches.
+Every figure below comes from the ``make crossed`` runs in ``build/crossed``.
+The four core cells (quad, lo_buffer, offset_dac, comparator) are their
+extracted netlists with capacitance, as in ``signoff/vband.toml``, and the
+rest of the channel is its schematic with estimated wire loads.
 
 Bias loop stability
 ~~~~~~~~~~~~~~~~~~~
 
 The stability bench breaks each bias loop at its gate line and gives its phase
-margin, unity-gain frequency and low-frequency loop gain. The row
-bias_stability asks for at least 45 degrees in both loops.
+margin. The row bias_stability asks for at least 45 degrees in both loops.
 
-.. list-table:: stability bench, schematic
-   :header-rows: 1
+.. csv-table:: stability bench, make crossed
+   :header: Corner, "PTAT margin (deg)", "Vbe/R margin (deg)", "Vbe/R unity (MHz)", Verdict
 
-   * - Corner
-     - PTAT margin (deg)
-     - PTAT unity (MHz)
-     - PTAT gain (dB)
-     - Vbe/R margin (deg)
-     - Vbe/R unity (MHz)
-     - Vbe/R gain (dB)
-     - CPU (s)
-   * - tt_1v20_27
-     - 91.4
-     - 12.0
-     - 34.5
-     - 72.3
-     - 172
-     - 64.7
-     - 5
-   * - ss_1v08_m20
-     - 91.2
-     - 11.2
-     - 35.8
-     - 82.9
-     - 184
-     - 58.0
-     - 5
-   * - ff_1v32_85
-     - 91.6
-     - 12.9
-     - 32.7
-     - 60.3
-     - 169
-     - 66.5
-     - 7
-   * - ss_1v32_m20
-     - 91.2
-     - 11.6
-     - 35.8
-     - 79.2
-     - 182
-     - 62.9
-     - 6
-   * - ss_1v08_85
-     - 91.3
-     - 11.4
-     - 34.8
-     - 70.6
-     - 147
-     - 65.9
-     - 5
-   * - ff_1v08_85
-     - 91.6
-     - 12.5
-     - 32.7
-     - 63.5
-     - 166
-     - 64.9
-     - 8
-   * - ff_1v32_m20
-     - 91.5
-     - 12.6
-     - 33.9
-     - 74.3
-     - 197
-     - 62.3
-     - 7
-   * - sf_1v20_27
-     - 91.4
-     - 12.0
-     - 34.1
-     - 71.9
-     - 171
-     - 64.3
-     - 5
-   * - fs_1v20_27
-     - 91.3
-     - 12.1
-     - 34.9
-     - 72.7
-     - 173
-     - 65.0
-     - 5
-   * - tt_wcs_1v08_m20
-     - 91.3
-     - 11.0
-     - 35.1
-     - 82.4
-     - 180
-     - 57.8
-     - 6
-   * - tt_bcs_1v32_85
-     - 91.5
-     - 13.0
-     - 33.7
-     - 61.2
-     - 170
-     - 67.4
-     - 9
+   "ss_1v32_m20", "91.2", "79.6", "179", "pass"
+   "ss_1v08_85", "91.3", "71.1", "146", "pass"
+   "ff_1v08_85", "91.6", "64.0", "164", "pass"
+   "ff_1v32_m20", "91.5", "74.7", "194", "pass"
+   "sf_1v20_27", "91.4", "72.4", "169", "pass"
+   "fs_1v20_27", "91.3", "73.1", "171", "pass"
+   "tt_wcs_1v08_m20", "91.3", "82.9", "177", "pass"
+   "tt_bcs_1v32_85", "91.5", "61.6", "168", "pass"
 
-The Vbe/R loop has the smaller margin everywhere. It is least at the hot
-corners, where its loop gain is highest (66.5 dB at ff_1v32_85 against
-58.0 dB at ss_1v08_m20). Vbe is low there, so Q10 carries more of the PTAT
-current from M8, and the path through R2 and C1 adds more phase near the
-crossover. The PTAT emitter sat 0.9 to 6.8 % above VT ln 8 in every run, so
-each margin is that of the normal operating point.
+The Vbe/R loop has the smaller margin everywhere, least at the hot corners
+(61.6 degrees at tt_bcs_1v32_85), where its loop gain is highest. The PTAT
+loop stays near 91 degrees.
 
 Start-up
 ~~~~~~~~
 
 The rows bias_startup and bias_restart ask for at most 500 ns.
 
-.. list-table:: startup bench, schematic
-   :header-rows: 1
+.. csv-table:: startup bench, make crossed
+   :header: Corner, "Settling after the ramp (ns)", "Settling from zero current (ns)", Verdict
 
-   * - Corner
-     - After a 100 ns ramp (ns)
-     - From zero current (ns)
-     - Quad tail (mA)
-     - CPU (s)
-   * - ss_1v32_m20
-     - 202
-     - 112
-     - 1.89
-     - 5
-   * - ss_1v08_85
-     - 197
-     - 95
-     - 1.71
-     - 5
-   * - ff_1v08_85
-     - 160
-     - 68
-     - 2.14
-     - 5
-   * - ff_1v32_m20
-     - 154
-     - 72
-     - 2.37
-     - 5
-   * - sf_1v20_27
-     - 174
-     - 81
-     - 1.99
-     - 4
-   * - fs_1v20_27
-     - 174
-     - 84
-     - 2.02
-     - 5
-   * - tt_wcs_1v08_m20
-     - 236
-     - 145
-     - 1.73
-     - 4
-   * - tt_bcs_1v32_85
-     - 148
-     - 60
-     - 2.26
-     - 4
+   "ss_1v32_m20", "200", "110", "pass"
+   "ss_1v08_85", "189", "87", "pass"
+   "ff_1v08_85", "153", "60", "pass"
+   "ff_1v32_m20", "153", "69", "pass"
+   "sf_1v20_27", "169", "77", "pass"
+   "fs_1v20_27", "170", "80", "pass"
+   "tt_wcs_1v08_m20", "234", "142", "pass"
+   "tt_bcs_1v32_85", "142", "52", "pass"
 
-The slowest start is 236 ns at tt_wcs_1v08_m20, below the 247 ns of
-ss_1v08_m20 in the README.
+The slowest start is 234 ns after the ramp and 142 ns from the zero-current
+state, both at tt_wcs_1v08_m20.
 
 Stress
 ~~~~~~
@@ -276,355 +150,190 @@ Stress
 The row vce_max asks for at most 1.6 V. The quad's base-collector voltage is
 reported only.
 
-.. list-table:: stress bench at 1.32 V, schematic
-   :header-rows: 1
+.. csv-table:: stress bench, make crossed
+   :header: Corner, "Largest Vce (V)", "Largest quad Vbc (V)", Verdict
 
-   * - Corner
-     - Largest HBT Vce (V)
-     - Largest quad Vbc (V)
-     - CPU (s)
-   * - ss_1v32_m20
-     - 1.378
-     - 0.515
-     - 119
-   * - ss_1v08_85
-     - 1.361
-     - 0.489
-     - 106
-   * - ff_1v08_85
-     - 1.402
-     - 0.545
-     - 108
-   * - ff_1v32_m20
-     - 1.429
-     - 0.590
-     - 128
-   * - sf_1v20_27
-     - 1.389
-     - 0.535
-     - 103
-   * - fs_1v20_27
-     - 1.389
-     - 0.539
-     - 102
-   * - tt_wcs_1v08_m20
-     - 1.378
-     - 0.521
-     - 108
-   * - tt_bcs_1v32_85
-     - 1.401
-     - 0.540
-     - 100
+   "ss_1v32_m20", "1.378", "0.574", "pass"
+   "ss_1v08_85", "1.360", "0.548", "pass"
+   "ff_1v08_85", "1.402", "0.557", "pass"
+   "ff_1v32_m20", "1.428", "0.605", "pass"
+   "sf_1v20_27", "1.389", "0.562", "pass"
+   "fs_1v20_27", "1.389", "0.568", "pass"
+   "tt_wcs_1v08_m20", "1.378", "0.583", "pass"
+   "tt_bcs_1v32_85", "1.402", "0.549", "pass"
 
-The largest quad Vbc, 0.59 V, comes at ff_1v32_m20, where the quad tail is
-18 % above its design value and the load drop is largest (0.238 V in the
-switching bench). At -20 C the junction conducts about 0.2 V later than at
-85 C, so this is no worse than the 0.54 V at ff_1v32_85 in the README.
+The largest Vce is 1.43 V at ff_1v32_m20. The quad's base-collector junction
+reaches 0.605 V there, where its tail is above its design value and the load
+drop is largest, and 0.574 to 0.583 V at the other cold crossings. At -20 C
+the junction conducts about 0.2 V later than at 85 C, so these are no worse
+for the quad than the 0.55 V at ff_1v32_85.
 
 Front end
 ~~~~~~~~~
 
 The frontend bench biases the LNA and Gm stage from 0.5 mA stand-ins into
-their replicas, so it shows the HBT and passive corners alone.
+their replicas, so it shows the HBT and passive corners alone. It has no MOS
+device, so sf_1v20_27 and fs_1v20_27 give the typical figures.
 
-.. list-table:: frontend bench, schematic
-   :header-rows: 1
+.. csv-table:: frontend bench, make crossed
+   :header: Corner, "LNA gain (dB)", "Worst S11 (dB)", "NF (dB)", "NF with quad (dB)", "LNA2 Ic (mA)", Verdict
 
-   * - Corner
-     - LNA gain at 61 GHz (dB)
-     - Gm (mS)
-     - Worst S11 (dB)
-     - Front-end NF (dB)
-     - Q1 current (mA)
-     - CPU (s)
-   * - tt_1v20_27
-     - 18.3
-     - 4.93
-     - -15.9
-     - 3.28
-     - 2.53
-     - 5
-   * - ss_1v08_m20
-     - 17.2
-     - 4.98
-     - -19.3
-     - 3.67
-     - 2.43
-     - 5
-   * - ff_1v32_85
-     - 19.5
-     - 4.84
-     - -11.9
-     - 2.97
-     - 2.67
-     - 6
-   * - ss_1v32_m20
-     - 17.4
-     - 4.96
-     - -18.9
-     - 3.65
-     - 2.49
-     - 5
-   * - ss_1v08_85
-     - 14.3
-     - 4.60
-     - -18.5
-     - 4.24
-     - 2.30
-     - 8
-   * - ff_1v08_85
-     - 19.4
-     - 4.86
-     - -12.3
-     - 2.98
-     - 2.59
-     - 6
-   * - ff_1v32_m20
-     - 21.6
-     - 5.18
-     - -11.3
-     - 2.69
-     - 2.66
-     - 5
-   * - sf_1v20_27
-     - 18.3
-     - 4.93
-     - -15.9
-     - 3.28
-     - 2.53
-     - 5
-   * - fs_1v20_27
-     - 18.3
-     - 4.93
-     - -15.9
-     - 3.28
-     - 2.53
-     - 5
-   * - tt_wcs_1v08_m20
-     - 17.2
-     - 4.98
-     - -19.3
-     - 3.67
-     - 2.43
-     - 5
-   * - tt_bcs_1v32_85
-     - 19.5
-     - 4.84
-     - -11.9
-     - 2.97
-     - 2.67
-     - 6
+   "ss_1v32_m20", "17.4", "-18.9", "3.65", "5.25", "4.55", "pass"
+   "ss_1v08_85", "14.3", "-18.5", "4.24", "6.27", "4.33", "pass"
+   "ff_1v08_85", "19.4", "-12.3", "2.98", "3.93", "4.61", "pass"
+   "ff_1v32_m20", "21.6", "-11.3", "2.69", "3.54", "4.72", "pass"
+   "sf_1v20_27", "18.3", "-15.9", "3.28", "4.57", "4.57", "pass"
+   "fs_1v20_27", "18.3", "-15.9", "3.28", "4.57", "4.57", "pass"
+   "tt_wcs_1v08_m20", "17.2", "-19.3", "3.67", "5.31", "4.42", "pass"
+   "tt_bcs_1v32_85", "19.5", "-11.9", "2.97", "3.90", "4.76", "pass"
 
-ss_1v08_85 is the only corner below the 16 dB of LNA gain that the design
-review asks for. tt_wcs_1v08_m20 and tt_bcs_1v32_85 repeat ss_1v08_m20 and
-ff_1v32_85 exactly, as they should with no MOS device in the bench.
+The worst S11 is -11.3 dB at ff_1v32_m20, against the -7 dB row. The LNA gain
+falls to 14.3 dB at ss_1v08_85, where the hot wcs HBT is slow (see the noise
+figure below).
 
 Switching core
 ~~~~~~~~~~~~~~
 
 The switching bench runs the quad, LO buffer and DAC from the bias generator,
-with RF current into the T3 primary. The gain is the IF output over the RF
-current at the quad emitters. The LO level is half the peak-to-peak swing at
-a quad base.
+with the LO at 0 dBm and a 1 mA RF current into T3, for one IF period after
+2 ns.
 
-.. list-table:: switching bench, schematic
-   :header-rows: 1
+.. csv-table:: switching bench, make crossed
+   :header: Corner, "Gain (dBohm)", "LO at a base (mV)", "Quad tail (mA)", "LO tail (mA)", "Quad Vbc (V)", "Supply (mA)", Verdict
 
-   * - Corner
-     - Quad tail (mA)
-     - Quad tail drain (V)
-     - LO tail (mA)
-     - LO tail drain (V)
-     - LO at quad base (mV)
-     - Gain (dB ohm)
-     - Supply (mA)
-     - CPU (s)
-   * - tt_1v20_27
-     - 2.00
-     - 0.347
-     - 4.10
-     - 0.318
-     - 154
-     - 46.9
-     - 8.63
-     - 589
-   * - ss_1v08_m20
-     - 1.68
-     - 0.186
-     - 3.38
-     - 0.159
-     - 133
-     - 47.3
-     - 7.21
-     - 570
-   * - ff_1v32_85
-     - 2.30
-     - 0.520
-     - 4.72
-     - 0.492
-     - 175
-     - 46.3
-     - 10.20
-     - 773
-   * - ss_1v32_m20
-     - 1.88
-     - 0.421
-     - 3.85
-     - 0.391
-     - 139
-     - 47.5
-     - 7.81
-     - 691
-   * - ss_1v08_85
-     - 1.71
-     - 0.272
-     - 3.44
-     - 0.234
-     - 117
-     - 47.0
-     - 7.73
-     - 538
-   * - ff_1v08_85
-     - 2.13
-     - 0.284
-     - 4.33
-     - 0.257
-     - 172
-     - 46.0
-     - 9.65
-     - 761
-   * - ff_1v32_m20
-     - 2.36
-     - 0.431
-     - 4.85
-     - 0.411
-     - 216
-     - 46.1
-     - 9.80
-     - 912
-   * - sf_1v20_27
-     - 1.99
-     - 0.347
-     - 4.07
-     - 0.319
-     - 153
-     - 46.8
-     - 8.59
-     - 588
-   * - fs_1v20_27
-     - 2.02
-     - 0.346
-     - 4.13
-     - 0.318
-     - 154
-     - 46.9
-     - 8.67
-     - 618
-   * - tt_wcs_1v08_m20
-     - 1.72
-     - 0.185
-     - 3.46
-     - 0.158
-     - 135
-     - 47.4
-     - 7.37
-     - 583
-   * - tt_bcs_1v32_85
-     - 2.26
-     - 0.521
-     - 4.64
-     - 0.493
-     - 174
-     - 46.2
-     - 10.03
-     - 697
+   "ss_1v32_m20", "39.5", "102", "1.88", "0.40", "0.380", "4.34", "pass"
+   "ss_1v08_85", "38.3", "102", "1.71", "0.36", "0.358", "4.54", "pass"
+   "ff_1v08_85", "37.9", "96", "2.13", "0.45", "0.348", "5.64", "pass"
+   "ff_1v32_m20", "39.1", "112", "2.36", "0.50", "0.387", "5.42", "pass"
+   "sf_1v20_27", "38.9", "97", "1.99", "0.42", "0.362", "4.90", "pass"
+   "fs_1v20_27", "38.9", "98", "2.02", "0.43", "0.367", "4.92", "pass"
+   "tt_wcs_1v08_m20", "39.4", "100", "1.72", "0.37", "0.359", "4.06", "pass"
+   "tt_bcs_1v32_85", "38.1", "98", "2.26", "0.47", "0.363", "5.89", "pass"
 
-The core converts at every crossing within 0.9 dB of typical. The tightest
-headroom is at tt_wcs_1v08_m20, where the LO tail drain sits at 0.158 V, the
-same as at ss_1v08_m20. The lowest LO level is 117 mV at ss_1v08_85, where the
-LO buffer's wcs HBT are hot and its tail is 14 % below design.
+The conversion gain from the RF current into T3 to the baseband stays within
+1.6 dB over the crossings (37.9 to 39.5 dBohm). The LO column is half the
+peak-to-peak swing at a quad base in this bench, 96 to 112 mV, while the rx
+bench reads a half swing of 213 and 221 mV at the two crossings below. The
+difference between the two benches was not investigated.
+
+Comparator
+~~~~~~~~~~
+
+The latch bench drives 0.5 mV decisions of either sign at codes 0, 17 and 32
+through the channel's baseband. The rows comparator_margin (at least 150 ps)
+and kickback_after_swap (at most 0.3 LSB) apply.
+
+.. csv-table:: latch bench, make crossed
+   :header: Corner, "Margin (ps)", "Wrong", "Input (mV)", "Kickback (LSB)", "Clock to comp (ps)", Verdict
+
+   "ss_1v32_m20", "-", "-", "-", "-", "-", "FAIL (exit 1)"
+   "ss_1v08_85", "421", "0", "0.435", "0.054", "562", "pass"
+   "ff_1v08_85", "670", "0", "0.408", "0.066", "323", "pass"
+   "ff_1v32_m20", "792", "0", "0.457", "0.026", "202", "pass"
+   "sf_1v20_27", "677", "0", "0.447", "0.030", "318", "pass"
+   "fs_1v20_27", "662", "0", "0.448", "0.034", "323", "pass"
+   "tt_wcs_1v08_m20", "549", "0", "0.453", "0.041", "438", "pass"
+   "tt_bcs_1v32_85", "722", "0", "0.425", "0.037", "269", "pass"
+
+Every decision that ran was right, with at least 421 ps of margin (at
+ss_1v08_85). At ss_1v32_m20 one transient's operating point failed, so the
+bench gave no figure (see below).
+
+Calibration loop
+~~~~~~~~~~~~~~~~
+
+The sarloop bench closes the loop around the comparator and the SAR with a
+stand-in for the DAC and loads (2.9 mV a code), from +40 mV, -40 mV and +2 mV.
+The stand-in does not change with the corner, so the codes show that every
+decision of the comparator was right.
+
+.. csv-table:: sarloop bench, make crossed
+   :header: Corner, "Code at +40 mV", "Residual (mV)", "Code at -40 mV", "Residual (mV)", "Code at +2 mV", "Residual (mV)", "Clocks", Verdict
+
+   "ss_1v32_m20", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "ss_1v08_85", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "ff_1v08_85", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "ff_1v32_m20", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "sf_1v20_27", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "fs_1v20_27", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "tt_wcs_1v08_m20", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+   "tt_bcs_1v32_85", "17", "-2.05", "45", "-0.85", "30", "-2.35", "20", "pass"
+
+Offset DAC
+~~~~~~~~~~
+
+The dac bench gives half the output change from code 0 to code 63 into the
+channel's loads. The row dac_span asks for at least 80 mV.
+
+.. csv-table:: dac bench, make crossed
+   :header: Corner, "Span (mV)", Verdict
+
+   "ss_1v32_m20", "115.9", "pass"
+   "ss_1v08_85", "99.5", "pass"
+   "ff_1v08_85", "109.9", "pass"
+   "ff_1v32_m20", "128.6", "pass"
+   "sf_1v20_27", "113.4", "pass"
+   "fs_1v20_27", "113.5", "pass"
+   "tt_wcs_1v08_m20", "108.7", "pass"
+   "tt_bcs_1v32_85", "114.9", "pass"
+
+Whole channel at two crossings
+------------------------------
+
+The rx bench, the whole channel calibrated and then converting a -50 dBm tone
+at 61 GHz, was run at the two crossings where the block benches came closest
+to their rows: ss_1v08_85 (lowest LNA gain, DAC span and noise margin) and
+tt_wcs_1v08_m20 (slowest start-up, highest rppd loads and largest quad Vbc at
+1.08 V).
+
+.. csv-table:: rx bench, make crossed runs of signoff sim crossed/crossed.toml rx
+   :header: Corner, "Gain (dB)", "Offset before (mV)", "Offset after (mV)", "Final code", "Clocks", "LO at the bases (mV)", "Power (mW)", "CPU (s)"
+
+   "ss_1v08_85", "16.6", "20.9", "1.87", "25", "20", "223", "17.8", "1073"
+   "tt_wcs_1v08_m20", "19.2", "30.3", "2.15", "23", "20", "212", "13.7", "1335"
+
+Every rx row is met at both: gain at least 10 dB, offset after calibration at
+most 8 mV, at most 20 clocks and at most 55 mW.
 
 What failed
 -----------
 
-Noise figure at ss_1v08_85
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Noise figure at 10 kHz at ss_1v08_85
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The front end loses its gain when a wcs HBT is hot, and with it the noise row.
 The noise bench was run at this crossing, beyond the block benches, because
-the frontend bench showed the loss.
+the frontend bench showed the loss of LNA gain.
 
-.. list-table:: noise bench, schematic
-   :header-rows: 1
+.. csv-table:: noise bench, signoff sim crossed/crossed.toml noise
+   :header: Corner, "Front-end NF (dB)", "Conversion gain (dB)", "DSB NF at 100 MHz (dB)", "DSB NF at 10 kHz (dB)"
 
-   * - Corner
-     - Front-end NF (dB)
-     - Conversion gain (dB)
-     - Core term
-     - DSB NF (dB)
-     - CPU (s)
-   * - ss_1v08_m20
-     - 3.42
-     - 17.1
-     - 4.46
-     - 8.23
-     - 261
-   * - ss_1v08_85
-     - 4.82
-     - 14.5
-     - 8.56
-     - 10.64
-     - 208
+   "ss_1v08_85", "4.82", "16.6", "8.88", "10.80"
 
-The row noise_figure (at most 9 dB) is missed by 1.6 dB. The cause is the HBT,
-not its bias. The hbt bench holds one Nx=6 npn13G2, the LNA's first device, at
-a set collector current and Vce = 1 V.
+The row noise_figure (at most 9 dB at 100 MHz) is met with 0.1 dB to spare,
+and the own row noise_figure_10khz (at most 9 dB) is missed by 1.8 dB. The
+cause is the HBT, not its bias. The hbt bench holds one Nx=6 npn13G2, the
+LNA's first device, at a set collector current and Vce = 1 V. At 2.4 mA its
+fT is 209 GHz at ss_1v08_85 against 279 GHz at ss_1v08_m20, and it needs
+4.8 mA to reach 274 GHz (schematic, before the core was drawn). The front
+end's factor then multiplies the core's flicker noise at 10 kHz, most of it
+from the quad's HBTs (58 %) and rppd loads (24 %). A higher current density
+in the LNA when hot would recover it, which is a change to the front end and
+the power budget. It stays open on the pending list (crossed_noise).
 
-.. list-table:: hbt bench, schematic
-   :header-rows: 1
+Operating point of the latch bench at ss_1v32_m20
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Corner
-     - Collector current (mA)
-     - fT (GHz)
-     - Current gain at 61 GHz (dB)
-   * - ss_1v08_m20
-     - 2.4
-     - 279
-     - 11.1
-   * - ff_1v32_85
-     - 2.4
-     - 283
-     - 11.7
-   * - ss_1v08_85
-     - 1.2
-     - 140
-     - 6.0
-   * - ss_1v08_85
-     - 2.4
-     - 209
-     - 9.0
-   * - ss_1v08_85
-     - 3.6
-     - 248
-     - 10.4
-   * - ss_1v08_85
-     - 4.8
-     - 274
-     - 11.2
+One of the latch bench's nine transients lost its initial operating point at
+ss_1v32_m20: gmin and source stepping failed, with the trouble in the bias
+generator's Q1. The other crossings and every locked corner converged with
+the bias nodeset and the clock that starts high (design notes, operating
+point of the extracted channel). It stays open on the pending list
+(crossed_latch).
 
-At 85 C the wcs device sits far below its peak fT at the LNA's current
-density, and loses 2.1 dB of current gain at 61 GHz against -20 C. The second
-LNA stage runs at a similar density. The PTAT bias gives the first stage
-2.64 mA there (startup bench), 15 % more than the frontend bench's stand-in,
-which the noise bench already includes. The device would need about twice the
-current to recover, which is a change to the front end's current density and
-to the power budget, not to the bias generator. It stays open on the pending
-list (crossed_noise).
+Switching bench on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Not run yet
------------
-
-The latch, sarloop and dac benches have not been run at the crossings, because
-the comparator and the DAC are being changed. Their targets are in place, so
-``make crossed`` runs them, and until then it ends with a failure. They stand
-on the pending list as crossed_blocks.
+The first crossed runs of the switching bench on the extracted core stopped,
+because the bench read the tail currents from the schematic's device names,
+and ran past their time-out over 20 ns of LO. The tails now return through
+their own 0 V ground probes, and the bench converts for one IF period.

@@ -489,7 +489,10 @@ Noise figure above 9 dB with a slow HBT at 85 C
    it needs 4.8 mA to reach 274 GHz (hbt bench). The bias generator works as
    designed there, and the fix (a higher current density in the LNA when hot)
    belongs to the front end and the power budget. It is not mended yet, and
-   the figures are in doc/crossed_corners.rst.
+   the figures are in doc/crossed_corners.rst. With T4 retuned and the core
+   extracted, the same crossing gives 8.88 dB at 100 MHz, which meets the
+   row, and 10.8 dB at 10 kHz against the 9 dB own row (noise bench, make
+   crossed).
 
 Offset DAC
 ----------
