@@ -494,6 +494,14 @@ Noise figure above 9 dB with a slow HBT at 85 C
    row, and 10.8 dB at 10 kHz against the 9 dB own row (noise bench, make
    crossed).
 
+Switching bench on the extracted core
+   At the crossings the switching bench stopped on the tail currents, which it
+   read from the schematic's device names (``xm1``), and seven of eight runs
+   passed their time-out over 20 ns of LO with the extracted core. Each tail
+   now returns through its own 0 V ground probe, and the bench converts one IF
+   period after 2 ns (12 ns in all), which takes 12 to 17 minutes of CPU
+   (make crossed).
+
 Offset DAC
 ----------
 
