@@ -18,6 +18,11 @@ vport port_fe 0 {vdd - 0.85}
 hsense_p port_out port_mid vsense_p 1
 hsense_n port_mid 0 vsense_n -1
 
+* Skip the first Newton solve from the all-zero guess, which leaves NaN in the
+* extracted channel, and go straight to gmin stepping (design notes, operating
+* point of the extracted channel)
+.options noopiter
+
 .control
 * front end at 61 GHz, into the AC-grounded emitter port
 noise v(port_out) vrf_fe lin 1 61e9 61e9

@@ -474,7 +474,21 @@ Operating point of the extracted channel
    found the StrongARM latch balanced between its two states with almost no
    input. The bench clock now starts high, with the comparator in reset, and
    its edges come 25 ps later. With that change alone the dac bench at
-   ss_1v08_m20 converges in 12 s.
+   ss_1v08_m20 converges in 12 s. The next run of the whole configuration
+   still lost the noise bench at ss_1v08_m20 and the latch bench at every
+   corner. Later operating points start from the last solution (a failed one
+   leaves NaN that every later one inherits), but the latch bench still failed
+   when it changed the code with alter instead of a reset, and ngspice crashed
+   when alter changed the length of a PWL. With ``noopiter``, which skips the
+   first Newton solve and goes straight to gmin stepping, the noise bench
+   converges at all three corners and the latch bench at ss_1v08_m20 and
+   ff_1v32_85 (375 and 768 ps of margin), but not at tt_1v20_27. With
+   ngspice's default gmin steps instead of gminfactor=3, the latch bench
+   converges at tt_1v20_27 and ss_1v08_m20 (669 and 375 ps) and fails at
+   ff_1v32_85, so it keeps the default steps and its rows stay pending. The cause of
+   the NaN in the first Newton solve was not found. With only bias_gen in the
+   deck it still appears, and it is not the HBT self-heating, because it
+   stays with selft=0.
 
 Crossed corners
 ---------------

@@ -19,7 +19,11 @@ rtestn test_n bb_n 5k
 xsarclk clk_buf 0 cparasitic C=3f
 xsarcomp comp 0 cparasitic C=3f
 
-.options method=gear reltol=1e-4
+* Skip the first Newton solve from the all-zero guess, which leaves NaN in the
+* extracted channel, and go straight to gmin stepping in ngspice's default
+* steps. This converges at every corner, where the finer steps of sources.inc
+* lost the code-32 operating point at tt_1v20_27.
+.options method=gear reltol=1e-4 noopiter gminfactor=10
 
 .control
 set appendwrite

@@ -13,28 +13,32 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the schematic netlists (xschem leaf cells with estimated wire loads, SPICE above them), simulated in the `signoff run` of `make test` (the rx, cal, noise, s11, dac, stress, startup and stability benches at the corners that their rows name). No layout is drawn yet, so nothing here is extracted.
+Every figure below comes from the `signoff run signoff/vband.toml` inside `make test`, in the run of `.ci/run` on a fresh clone on 21 December 2026, unless its row names another run. The four core cells (quad, lo_buffer, offset_dac, comparator) are simulated from their extracted netlists with capacitance (layout below), and the rest of the channel from its schematic with estimated wire loads.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
-| Conversion gain at 100 MHz IF | at least 10 dB | 18.6 dB | 16.8 dB | 19.8 dB | rx |
-| Offset after calibration, LO leak on | at most 8 mV | 1.09 mV | 2.09 mV | 0.04 mV | rx |
-| Offset before calibration (code 32) | reported | 24.8 mV | 18.5 mV | 31.2 mV | rx |
-| Clocks from cal_en to cal_done | at most 20 | 15 | 15 | 15 | rx |
-| Power | at most 55 mW at tt | 24.6 mW | 16.8 mW | 35.4 mW | rx |
-| LO at each quad base, 60.9 GHz fundamental | reported | 98 mV | 88 mV | 107 mV | rx |
-| DSB noise figure, Friis estimate | at most 9 dB | 7.2 dB | 8.2 dB | 6.6 dB | noise |
+| Conversion gain at 100 MHz IF | at least 10 dB | 20.8 dB | 19.2 dB | 21.8 dB | rx |
+| Offset after calibration, LO leak on | at most 8 mV | 1.53 mV | 0.51 mV | 0.57 mV | rx |
+| Offset before calibration (code 32) | reported | 36.2 mV | 29.8 mV | 39.7 mV | rx |
+| Clocks from cal_en to cal_done | at most 20 | 20 | 20 | 20 | rx |
+| Power | at most 55 mW at tt | 20.2 mW | 13.5 mW | 30.0 mW | rx |
+| LO at each quad base, 60.9 GHz fundamental | reported | 179 mV | 210 mV | 156 mV | rx |
+| DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise (ss: `signoff sim` run before the CI run, see below) |
+| DSB noise figure at 10 kHz, same estimate | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise (ss: as above) |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
-| DAC span | at least 80 mV | 110 mV | 102 mV | 116 mV | dac |
+| DAC span | at least 80 mV | 113 mV | 102 mV | 120 mV | dac |
+| DAC error at the decision, 31 to 32 and back | at most 0.3 LSB | 0.03 LSB | 0.27 LSB | 0.03 LSB | dacstep |
 | Largest Vce of any HBT at 1.32 V | at most 1.6 V | 1.39 V | 1.38 V | 1.40 V | stress |
-| Largest quad Vbc at 1.32 V | reported | 0.54 V | 0.51 V | 0.54 V | stress |
-| Bias settling after a 100 ns ramp | at most 500 ns | 173 ns | 247 ns | 141 ns | startup |
-| Bias settling from zero current | at most 500 ns | 82 ns | 154 ns | 58 ns | startup |
-| Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.3 degrees | 82.9 degrees | 60.3 degrees | stability |
-| Residual offset, worst of 20 mismatch samples | at most 8 mV | | 4.8 mV | | cal |
-| Offset before calibration, 20 mismatch samples | reported | | 4.7 to 35.4 mV | | cal |
-| Comparator timing margin, 0.5 mV decisions | at least 150 ps | 654 ps | 359 ps | 753 ps | latch |
-| Kickback left after the swap | at most 0.3 LSB | 0.01 LSB | 0.04 LSB | 0.05 LSB | latch |
+| Largest quad Vbc at 1.32 V | reported | 0.57 V | 0.57 V | 0.56 V | stress |
+| Bias settling after a 100 ns ramp | at most 500 ns | 169 ns | 246 ns | 134 ns | startup |
+| Bias settling from zero current | at most 500 ns | 78 ns | 152 ns | 50 ns | startup |
+| Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.8 degrees | 83.5 degrees | 60.7 degrees | stability |
+| Residual offset, worst of 20 mismatch samples | at most 8 mV | | 2.54 mV | | cal |
+| Offset before calibration, 20 mismatch samples | reported | | 10.1 to 44.5 mV | | cal |
+| Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch (`signoff sim` runs after the CI run, see below) |
+| Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch (as above) |
+
+In that CI run the noise bench lost its operating point at ss_1v08_m20, and the latch bench at every corner, so those rows gave no figure there. Both benches now skip ngspice's first Newton solve (`noopiter`), with which the noise bench's operating points converge at all three corners. The latch bench then converges at tt_1v20_27 and ss_1v08_m20 with ngspice's default gmin steps, and at ff_1v32_85 only with the finer steps of the other benches, so its rows stay on the pending list. The latch figures come from `signoff sim signoff/vband.toml latch` runs after the CI run (ff_1v32_85 with the finer steps), and the noise figures at ss_1v08_m20 from a `signoff sim` run before the bench clock was changed to start high. The operating point of the extracted channel is the open problem of doc/design_notes.rst (Layout, operating point of the extracted channel), and `signoff/pending` lists what it leaves unmet.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench and the OpenROAD flow of the SAR) are listed in `signoff/pending`, with every other open item.
 
@@ -47,7 +51,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 10 minutes on one core and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20. `make test` took 20 to 22 minutes on 8 cores (two runs of .ci/run on a fresh clone). `make` alone netlists the leaf cells into `build/` and builds the SAR as a Verilator library for d_cosim.
+`make rx` takes about 20 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 15 minutes of CPU each. In the CI run above, the sign-off of the channel took 67 minutes on 8 cores that were shared with other runs, and `make test` needs well over 200 CPU minutes (signoff/pending). `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
 
 ## Layout
 
