@@ -23,7 +23,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Clocks from cal_en to cal_done | at most 20 | 20 | 20 | 20 | rx |
 | Power | at most 55 mW at tt | 20.2 mW | 13.5 mW | 30.0 mW | rx |
 | LO at each quad base, 60.9 GHz fundamental | reported | 179 mV | 210 mV | 156 mV | rx |
-| DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise (ss: `signoff sim` run before the CI run, see below) |
+| DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise (ss: `signoff sim` run after the CI run, see below) |
 | DSB noise figure at 10 kHz, same estimate | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise (ss: as above) |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
 | DAC span | at least 80 mV | 113 mV | 102 mV | 120 mV | dac |
@@ -38,7 +38,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch (`signoff sim` runs after the CI run, see below) |
 | Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch (as above) |
 
-In that CI run the noise bench lost its operating point at ss_1v08_m20, and the latch bench at every corner, so those rows gave no figure there. Both benches now skip ngspice's first Newton solve (`noopiter`), with which the noise bench's operating points converge at all three corners. The latch bench then converges at tt_1v20_27 and ss_1v08_m20 with ngspice's default gmin steps, and at ff_1v32_85 only with the finer steps of the other benches, so its rows stay on the pending list. The latch figures come from `signoff sim signoff/vband.toml latch` runs after the CI run (ff_1v32_85 with the finer steps), and the noise figures at ss_1v08_m20 from a `signoff sim` run before the bench clock was changed to start high. The operating point of the extracted channel is the open problem of doc/design_notes.rst (Layout, operating point of the extracted channel), and `signoff/pending` lists what it leaves unmet.
+In that CI run the noise bench lost its operating point at ss_1v08_m20, and the latch bench at every corner, so those rows gave no figure there. Both benches now skip ngspice's first Newton solve (`noopiter`), with which the noise bench's operating points converge at all three corners. The latch bench then converges at tt_1v20_27 and ss_1v08_m20 with ngspice's default gmin steps, and at ff_1v32_85 only with the finer steps of the other benches, so its rows stay on the pending list. The latch figures and the noise figures at ss_1v08_m20 come from `signoff sim signoff/vband.toml` runs of the final benches after the CI run (the latch at ff_1v32_85 with the finer steps). The operating point of the extracted channel is the open problem of doc/design_notes.rst (Layout, operating point of the extracted channel), and `signoff/pending` lists what it leaves unmet.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench and the OpenROAD flow of the SAR) are listed in `signoff/pending`, with every other open item.
 
