@@ -21,8 +21,9 @@ xsarcomp comp 0 cparasitic C=3f
 
 * Skip the first Newton solve from the all-zero guess, which leaves NaN in the
 * extracted channel, and go straight to gmin stepping in ngspice's default
-* steps. This converges at every corner, where the finer steps of sources.inc
-* lost the code-32 operating point at tt_1v20_27.
+* steps. The finer steps of sources.inc lost the code-32 operating point at
+* tt_1v20_27; these converge there and at ss_1v08_m20, but still lose one at
+* ff_1v32_85 (signoff/pending).
 .options method=gear reltol=1e-4 noopiter gminfactor=10
 
 .control
