@@ -488,7 +488,15 @@ Operating point of the extracted channel
    ff_1v32_85, so it keeps the default steps and its rows stay pending. The cause of
    the NaN in the first Newton solve was not found. With only bias_gen in the
    deck it still appears, and it is not the HBT self-heating, because it
-   stays with selft=0.
+   stays with selft=0. ngspice's last resort after gmin and source stepping,
+   a transient from all nodes at 0 V with the supplies switched on at once,
+   also stopped on "timestep too small". The latch bench now sets that
+   transient to ramp the supplies over 200 ns and run to 1 us, like the
+   startup bench's ramp, with ``optran 0 1 1 1n 1u 200n`` after each reset
+   (a reset clears it). Two of its operating points at ff_1v32_85 come from
+   that transient, and the bench gives 669, 375 and 768 ps of margin and
+   0.030, 0.043 and 0.036 LSB of kickback at tt_1v20_27, ss_1v08_m20 and
+   ff_1v32_85 (signoff sim signoff/vband.toml latch, extracted core).
 
 Crossed corners
 ---------------

@@ -22,8 +22,12 @@ xsarcomp comp 0 cparasitic C=3f
 * Skip the first Newton solve from the all-zero guess, which leaves NaN in the
 * extracted channel, and go straight to gmin stepping in ngspice's default
 * steps. The finer steps of sources.inc lost the code-32 operating point at
-* tt_1v20_27; these converge there and at ss_1v08_m20, but still lose one at
-* ff_1v32_85 (signoff/pending).
+* tt_1v20_27; these converge there and at ss_1v08_m20, but not every one at
+* ff_1v32_85. There, after gmin and source stepping, the operating point comes
+* from a transient with the supplies ramped over 200 ns and run to 1 us (the
+* bias starts within 250 ns at every corner, startup bench): the optran line
+* after each reset, which clears it (design notes, operating point of the
+* extracted channel).
 .options method=gear reltol=1e-4 noopiter gminfactor=10
 
 .control
@@ -35,6 +39,7 @@ save $probes
 foreach code 0 63
   alterparam code=$code
   reset
+  optran 0 1 1 1n 1u 200n
   op
   write latch.raw $probes
 end
@@ -47,6 +52,7 @@ set high = $&high
 foreach code 0 17 32
   alterparam code=$code
   reset
+  optran 0 1 1 1n 1u 200n
   alter vtest dc=0
   op
   let base = v(bb_p) - v(bb_n)
@@ -74,6 +80,7 @@ foreach code 0 17 32
   foreach run 0 1 2
     alterparam code=$code
     reset
+    optran 0 1 1 1n 1u 200n
     if $run = 2
       alter @vclk[pulse] = [ $high $high 0 50p 50p 1n 2n ]
     else
