@@ -22,7 +22,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
 CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 
-.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db powerup datasheet-runs plots clean
 
 all: netlists cosim core-pex
 
@@ -94,7 +94,29 @@ crossed: $(CROSSED_RUNS)
 $(CROSSED_RUNS): all
 	@crossed/run $(word 2,$(subst -, ,$@)) $(word 3,$(subst -, ,$@))
 
-model sweep-p1db:
+# record calibration after a supply ramp at the three corners (outside CI)
+powerup: all
+	$(PYTHON) -m vband.record powerup --command "make powerup"
+
+# record the channel's output against input power at the three corners (outside CI)
+SWEEP_DBM := -50,-48,-46,-44,-42,-40,-38,-36,-34,-32,-30,-28,-26,-24,-22,-20
+sweep-p1db: all
+	$(PYTHON) -m vband.record sweep --at tone_dbm=$(SWEEP_DBM) --output runs/sweep_p1db.csv --command "make sweep-p1db"
+	$(PYTHON) -m vband.p1db runs/sweep_p1db.csv
+
+# record the datasheet's curves at the three corners, the band at typical (outside CI)
+BAND_LO := 56.9e9,57.9e9,58.9e9,59.9e9,60.9e9,61.9e9,62.9e9,63.9e9,64.9e9,65.9e9
+datasheet-runs: all
+	$(PYTHON) -m vband.record s11 --command "make datasheet-runs"
+	$(PYTHON) -m vband.record noise --command "make datasheet-runs"
+	$(PYTHON) -m vband.record dactransfer --command "make datasheet-runs"
+	$(PYTHON) -m vband.record sweep --corner tt_1v20_27 --at lo_hz=$(BAND_LO) --output runs/gain_band.csv --command "make datasheet-runs"
+
+# draw the datasheet's curves from the recorded runs
+plots:
+	$(PYTHON) doc/plots.py
+
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

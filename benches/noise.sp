@@ -40,6 +40,10 @@ write noise_core_10khz.raw
 noise v(bb_p,bb_n) vbb lin 1 1e6 1e6
 write noise_core_1mhz.raw onoise_spectrum
 
+* the core over the IF band, five points a decade, for the datasheet's curve
+noise v(bb_p,bb_n) vbb dec 5 1e3 100e6
+write noise_core_band.raw onoise_spectrum
+
 * conversion gain over one IF period after 2 ns of settling
 save v(bb_p) v(bb_n) v(rf_emf)
 tran 0.4p 12n 0 0.4p

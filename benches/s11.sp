@@ -13,4 +13,9 @@ ac lin 181 57e9 66e9
 let s11 = db(2*v(rf_in)-1)
 let s11_max_db = vecmax(s11)
 echo "s11_max_db = $&s11_max_db"
+
+* print the band in 1 GHz steps for the datasheet
+foreach ghz 57 58 59 60 61 62 63 64 65 66
+  meas ac s11_{$ghz}ghz_db find s11 at={$ghz}e9
+end
 .endc

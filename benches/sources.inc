@@ -6,17 +6,20 @@
 * LO 0 dBm differential: 0.447 V a side. Leak -40 dBm: 6.32 mV.
 .param lo_emf=0.4472 leak_emf=6.325m
 
+* LO frequency, with the tone 100 MHz above it
+.param lo_hz=60.9g if_hz=100meg
+
 * supply
 vsupply vdd 0 {vdd}
 
 * RF from 50 ohm: the tone (set by the deck) and the LO leak in phase with lo_p
-vtone rf_emf leak_emf dc 0 ac 1 sin(0 {tone_emf} 61g {tone_start})
-vleak leak_emf 0 sin(0 {leak_emf} 60.9g)
+vtone rf_emf leak_emf dc 0 ac 1 sin(0 {tone_emf} {lo_hz + if_hz} {tone_start})
+vleak leak_emf 0 sin(0 {leak_emf} {lo_hz})
 rrf rf_emf rf_in 50
 
 * LO from 50 ohm a side
-vlop lop_emf 0 sin(0 {lo_emf} 60.9g 0 0 0)
-vlon lon_emf 0 sin(0 {lo_emf} 60.9g 0 0 180)
+vlop lop_emf 0 sin(0 {lo_emf} {lo_hz} 0 0 0)
+vlon lon_emf 0 sin(0 {lo_emf} {lo_hz} 0 0 180)
 rlop lop_emf lo_p 50
 rlon lon_emf lo_n 50
 

@@ -226,7 +226,7 @@ and kickback_after_swap (at most 0.3 LSB) apply.
 .. csv-table:: latch bench, make crossed
    :header: Corner, "Margin (ps)", "Wrong", "Input (mV)", "Kickback (LSB)", "Clock to comp (ps)", Verdict
 
-   "ss_1v32_m20", "-", "-", "-", "-", "-", "FAIL (exit 1)"
+   "ss_1v32_m20", "676", "0", "0.464", "0.015", "313", "pass"
    "ss_1v08_85", "421", "0", "0.435", "0.054", "562", "pass"
    "ff_1v08_85", "670", "0", "0.408", "0.066", "323", "pass"
    "ff_1v32_m20", "792", "0", "0.457", "0.026", "202", "pass"
@@ -235,9 +235,10 @@ and kickback_after_swap (at most 0.3 LSB) apply.
    "tt_wcs_1v08_m20", "549", "0", "0.453", "0.041", "438", "pass"
    "tt_bcs_1v32_85", "722", "0", "0.425", "0.037", "269", "pass"
 
-Every decision that ran was right, with at least 421 ps of margin (at
-ss_1v08_85). At ss_1v32_m20 one transient's operating point failed, so the
-bench gave no figure (see below).
+Every decision was right, with at least 421 ps of margin (at ss_1v08_85).
+The row at ss_1v32_m20 comes from a later run (crossed/run latch
+ss_1v32_m20) of the bench that takes an operating point from a ramped
+transient where gmin and source stepping fail (see below).
 
 Calibration loop
 ~~~~~~~~~~~~~~~~
@@ -323,12 +324,13 @@ the power budget. It stays open on the pending list (crossed_noise).
 Operating point of the latch bench at ss_1v32_m20
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One of the latch bench's nine transients lost its initial operating point at
-ss_1v32_m20: gmin and source stepping failed, with the trouble in the bias
-generator's Q1. The other crossings and every locked corner converged with
-the bias nodeset and the clock that starts high (design notes, operating
-point of the extracted channel). It stays open on the pending list
-(crossed_latch).
+In the first run of make crossed, one of the latch bench's nine transients
+lost its initial operating point at ss_1v32_m20: gmin and source stepping
+failed, with the trouble in the bias generator's Q1. The bench now falls back
+to a transient with the supplies ramped over 200 ns (design notes, operating
+point of the extracted channel). Rerun with crossed/run, it passes at
+ss_1v32_m20 (676 ps, every operating point from gmin stepping this time) and
+at tt_bcs_1v32_85 (722 ps, one operating point from the ramped transient).
 
 Switching bench on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -61,6 +61,8 @@ def noise_bench(folder, core_terms, frequencies=None, gain=8.0):
                 "onoise_n.xrx.xcore.xdac.xm50.nsg13_lv_pmos": np.array([density(core_terms[point]) * 0.6]),
                 "onoise_rbb": np.array([density(core_terms[point]) * 0.8])}
         write_raw(folder / f"noise_core_{label}.raw", [plot])
+    band = np.array(sorted(core_terms))
+    write_raw(folder / "noise_core_band.raw", [{"frequency": band, "onoise_spectrum": np.array([density(core_terms[point]) for point in band])}])
 
 
 def test_estimate_over_if(tmp_path):
@@ -71,6 +73,8 @@ def test_estimate_over_if(tmp_path):
     assert figures["nf_dsb_10khz_db"] == pytest.approx(10 * math.log10(5.0), abs=0.01)
     assert figures["nf_dsb_1mhz_db"] == pytest.approx(10 * math.log10(4.0), abs=0.01)
     assert figures["core_term_10khz"] == pytest.approx(3.0, rel=5e-3)
+    assert figures["nf_band_10000hz_db"] == pytest.approx(10 * math.log10(5.0), abs=0.01)
+    assert figures["nf_band_100000000hz_db"] == pytest.approx(10 * math.log10(3.0), abs=0.01)
     assert figures["noise_10khz_dac_pct"] == pytest.approx(36.0)
     assert figures["noise_10khz_other_pct"] == pytest.approx(64.0)
 

@@ -20,7 +20,7 @@ def design_current(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vband", description="Print a bench's figures as 'name = value'.")
-    parser.add_argument("bench", choices=["rx", "cal", "latch", "stress", "startup", "noise", "stability", "dacstep"])
+    parser.add_argument("bench", choices=["rx", "cal", "latch", "stress", "startup", "noise", "stability", "dacstep", "powerup", "sweep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="stability: models and corner (default: $SIGNOFF_HEADER)")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="stability: the cells (default: $SIGNOFF_NETLIST)")

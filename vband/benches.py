@@ -76,6 +76,46 @@ def cal(folder):
     return figures
 
 
+def sweep(folder):
+    """Input power, output amplitude and gain over the last IF period, code held."""
+    plot = raw.last(Path(folder) / "sweep.raw")
+    t = plot["time"]
+    stop = float(t[-1])
+    start = stop - 1 / IF_HZ
+
+    # find the tone's frequency, which a sweep over the band moves with the LO
+    rf = plot["v(rf_emf)"]
+    edges = measure.crossings(t, rf - measure.mean(t, rf, start, stop), 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 100:
+        raise MeasureError(f"sweep.raw holds {len(edges)} tone cycles in its last IF period")
+    rf_hz = round((len(edges) - 1) / (edges[-1] - edges[0]) / IF_HZ) * IF_HZ
+
+    output, = measure.tones(t, plot["v(bb_p)"] - plot["v(bb_n)"], [IF_HZ], start, stop, step=1e-12)
+    tone, = measure.tones(t, rf, [rf_hz], start, stop)
+    return {
+        "rf_ghz": rf_hz / 1e9,
+        "input_dbm": 10 * np.log10((tone / 2) ** 2 / (2 * 50) / 1e-3),
+        "if_amplitude_mv": output * 1e3,
+        "gain_db": measure.gain_db(output, tone / 2),
+    }
+
+
+def powerup(folder):
+    """Calibration after the supply ramp, read once the supply is up."""
+    plot = raw.last(Path(folder) / "powerup.raw")
+    t = plot["time"]
+    ramp_end = measure.first_crossing(t, plot["v(vdd)"], 0.99 * float(plot["v(vdd)"][-1]), name="supply ramp")
+    settled = t >= ramp_end + 50e-9
+    if np.count_nonzero(settled) < 2:
+        raise MeasureError("powerup.raw ends before the supply has settled")
+    vectors = {name: plot[name][settled] for name in plot.names()}
+    figures = {"ramp_end_ns": ramp_end * 1e9}
+    _calibration(raw.Plot(plot.name, plot.flags, vectors), figures)
+    figures["enable_after_ramp_ns"] = measure.first_crossing(t, plot["v(cal_en)"], float(plot["v(vdd)"][-1]) / 2, name="cal_en") * 1e9 - figures["ramp_end_ns"]
+    return figures
+
+
 def latch(folder):
     """Comparator decisions through the channel's baseband: timing margin, kickback left after the swap, delays and current."""
     plots = raw.read(Path(folder) / "latch.raw")
@@ -292,6 +332,12 @@ def noise_estimate(folder, kelvin):
         if label == "10khz":
             for group, share in noise.shares(noise.contributions(spectrum), NOISE_GROUPS).items():
                 figures[f"noise_10khz_{group}_pct"] = share
+
+    # estimate over the IF band
+    band = raw.last(folder / "noise_core_band.raw")
+    for frequency, density in zip(np.real(band["frequency"]), np.abs(band["onoise_spectrum"]) ** 2):
+        factor, _ = noise.dsb_estimate(frontend_factor, float(density), gain)
+        figures[f"nf_band_{frequency:.0f}hz_db"] = noise.db(factor)
     return figures
 
 

@@ -54,10 +54,12 @@ foreach code 0 17 32
   reset
   optran 0 1 1 1n 1u 200n
   alter vtest dc=0
+  alter @vtest[pwl] = [ 0 0 0.7n 0 0.75n 0 2.7n 0 2.75n 0 4.7n 0 4.75n 0 6.7n 0 6.75n 0 9.5n 0 ]
   op
   let base = v(bb_p) - v(bb_n)
   set base = $&base
   alter vtest dc=1
+  alter @vtest[pwl] = [ 0 1 0.7n 1 0.75n 1 2.7n 1 2.75n 1 4.7n 1 4.75n 1 6.7n 1 6.75n 1 9.5n 1 ]
   op
   let slope = v(bb_p) - v(bb_n) - $base
   let up = (0.5m - $base) / slope
@@ -66,12 +68,17 @@ foreach code 0 17 32
   set up = $&up
   set down = $&down
 
-  * Correct each level once, because the loads bend over the wide test range
+  * Correct each level once, because the loads bend over the wide test range.
+  * Each level also goes into the PWL, at its full length (ngspice crashed on
+  * a shorter one), because an operating point from the ramped transient
+  * follows the PWL instead of the DC value.
   alter vtest dc=$up
+  alter @vtest[pwl] = [ 0 $up 0.7n $up 0.75n $up 2.7n $up 2.75n $up 4.7n $up 4.75n $up 6.7n $up 6.75n $up 9.5n $up ]
   op
   let up = $up - (v(bb_p) - v(bb_n) - 0.5m) / $slope
   set up = $&up
   alter vtest dc=$down
+  alter @vtest[pwl] = [ 0 $down 0.7n $down 0.75n $down 2.7n $down 2.75n $down 4.7n $down 4.75n $down 6.7n $down 6.75n $down 9.5n $down ]
   op
   let down = $down - (v(bb_p) - v(bb_n) + 0.5m) / $slope
   set down = $&down
