@@ -288,6 +288,32 @@ Transient step held down by the XSPICE devices
    the measurements read, and calibration starts at 4 ns, once the LO offset
    has settled for its 2 ns reading.
 
+CPU time of make test with the extracted core
+   With the core extracted, make test takes far more than the 200 CPU minutes
+   it must fit in. Bench by bench at tt_1v20_27 on a loaded machine
+   (signoff sim under /usr/bin/time): noise 508 s, stress 237 s, latch 221 s,
+   dacstep 75 s, stability 19 s, dac 16 s, s11 12 s and startup 5 s. One cal
+   sample at ss_1v08_m20 takes 851 s, so the 20 samples alone come to about
+   280 CPU minutes, and rx about 20 minutes a corner. A 2 ns profile of the
+   cal deck under perf spends 45 % of its time in the PSP model's evaluation
+   and 18 % more in the maths library it calls. The channel holds about 155
+   PSP transistors (65 in the DAC and its drivers, 30 in the comparator, 22
+   in the bias generator, 36 in the kit buffers of the logic signals) and 25
+   HBTs, at 1.7 ms a Newton iteration, and the 60.9 GHz LO sets about 2,200
+   time points a nanosecond. Three attempts are recorded. The time step and
+   truncation tolerance were chosen on the schematic (the entry above), which
+   saved 1.6 times. The drawn cells' fingers are merged back into one device
+   each (layout/merge_fingers.py), which saved a third. On the extracted core
+   a 1 ps step with a truncation tolerance of 7 took 39 % fewer Newton
+   iterations over 10 ns of the cal deck, but the full run stopped at 12 ns
+   with "timestep too small" in the quad's Q6 at a code edge, and a 1.3 ps
+   step with the same tolerance finished sample 1 in 42 % fewer iterations
+   with the offset before calibration 0.29 mV and the residual 0.42 mV away
+   from the 0.45 ps run, outside the 0.2 mV that the step must hold. The
+   calibration's 20 clocks at 500 MHz with the LO running set the floor, so
+   the row stays open (make_test_cpu) until the calibration is shorter or
+   the 20 samples cost less in another way.
+
 Layout
 ------
 
