@@ -22,7 +22,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
 CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 
-.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim layouts layout-plots rx cal-mc calbench test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
 all: netlists cosim core-pex
 
@@ -54,6 +54,10 @@ rx: all
 # run calibration over the 20 mismatch samples
 cal-mc: all
 	signoff sim $(CONFIG) cal --corner ss_1v08_m20 --samples 20
+
+# run the cocotb bench of the SAR in Icarus on the model's fitted parameters
+calbench:
+	$(PYTHON) -m vband.calbench --params model/params/$(CORNER).json
 
 # run the tests, then sign off every configuration
 test: all
