@@ -114,6 +114,17 @@ def test_physics_rejects_a_code_off_by_two_lsb_or_on_the_wrong_side(params):
     assert model.physics_error(params, 31, 42) is not None
 
 
+def test_physics_allows_the_comparator_offset_where_one_pass_saturates(params):
+    params.update(dac_step_mv=2.5, dac_span_mv=80, comparator_offset_mv=12)
+    # at -72 mV pass A ends at 63 short of +12 mV, pass B at 55, and their mean 59 leaves -4.5 mV
+    assert model.physics_error(params, -72, 59) is None
+    assert model.physics_error(params, -72, 50) is not None
+    # at -40 mV both passes reach their thresholds, so one LSB and noise is all that is allowed
+    assert model.physics_error(params, -40, 47) is None
+    assert model.physics_error(params, -40, 45) is not None
+    assert model.full_range_mv(params) == pytest.approx(31 * 2.5 - 12 - 2 * 3.7)
+
+
 def test_physics_wants_saturation_beyond_the_span(params):
     assert model.physics_error(params, 150, 0) is None
     assert model.physics_error(params, 150, 1) is not None

@@ -12,7 +12,7 @@ from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
 from .model import (CLOCKS_TO_DONE, MIDSCALE, TOP_CODE, Comparator, ConstantComparator, ForcedComparator,
-                    load_params, physics_error, reference_search, tolerance_mv)
+                    full_range_mv, load_params, physics_error, reference_search, residual_mv, tolerance_mv)
 
 PERIOD_NS = 2
 OUTPUT_BITS = [f"code[{bit}]" for bit in range(6)] + ["swap", "cal_done"]
@@ -131,7 +131,7 @@ async def calibrate(bench, model, offset_mv, number, label):
     observed, expected, _ = await bench.search(comparator)
     code = check_search(observed, expected, label)
     check_physics(model, offset_mv, code, label)
-    bench.dut._log.info("%s: offset %.2f mV gives code %d", label, offset_mv, code)
+    bench.dut._log.info("%s: code %d leaves %+.2f mV", label, code, residual_mv(model, offset_mv, code))
     await bench.finish()
     return code
 
@@ -188,8 +188,8 @@ async def reset_holds_every_register_at_zero(dut):
     for _ in range(3):
         await RisingEdge(dut.clk)
         await ReadOnly()
-        nonzero = {name: str(getattr(dut, name).value) for name in REGISTERS
-                   if not getattr(dut, name).value.is_resolvable or int(getattr(dut, name).value) != 0}
+        levels = {name: str(getattr(dut, name).value) for name in REGISTERS}
+        nonzero = {name: level for name, level in levels.items() if set(level) != {"0"}}
         assert not nonzero, f"registers not 0 under reset: {nonzero}"
         assert bench.outputs() == (MIDSCALE, 0, 0), f"reset outputs {bench.outputs()}, not code 32, swap low, cal_done low"
 
@@ -218,7 +218,10 @@ async def cal_en_at_any_clock_phase_starts_from_code_32(dut):
 # Offsets of either sign
 
 def offsets_within(model):
-    return [fraction * model["dac_span_mv"] for fraction in (0.3, 0.6, 0.9)]
+    """Offsets up to the span, the last at its nominal end, where one pass can saturate."""
+    full = full_range_mv(model)
+    assert full > 0, f"the comparator offset of {model['comparator_offset_mv']} mV leaves the DAC no range"
+    return [fraction * full for fraction in (0.3, 0.6, 0.9)] + [model["dac_span_mv"]]
 
 
 def offsets_beyond(model):
@@ -460,9 +463,9 @@ async def decisions_at_threshold_stay_within_tolerance(dut):
     # put the first decision of pass A, then of pass B, on the threshold
     for name, offset, clock in (("A", model["comparator_offset_mv"], 2), ("B", -model["comparator_offset_mv"], 12)):
         decisions = set()
-        for number in range(8):
+        for number in range(16):
             label = f"pass {name} at threshold, search {number + 1}"
-            comparator = Comparator(model, offset, seed(120 + number + (10 if name == "B" else 0)))
+            comparator = Comparator(model, offset, seed(120 + number + (20 if name == "B" else 0)))
             observed, expected, _ = await bench.search(comparator)
             code = check_search(observed, expected, label)
             check_physics(model, offset, code, label)

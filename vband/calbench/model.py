@@ -60,9 +60,16 @@ def residual_mv(params, offset_mv, code):
     return offset_mv + params["dac_step_mv"] * (code - MIDSCALE)
 
 
+def full_range_mv(params):
+    """Largest offset of either sign at which both passes still reach the comparator's threshold."""
+    reach = min(params["dac_span_mv"], (TOP_CODE - MIDSCALE) * params["dac_step_mv"])
+    return reach - abs(params["comparator_offset_mv"]) - 2 * tolerance_mv(params)
+
+
 def physics_error(params, offset_mv, code):
     """Why a calibrated code does not null the offset, or None if it does."""
     tolerance = tolerance_mv(params)
+    threshold = abs(params["comparator_offset_mv"])
     lowest = residual_mv(params, offset_mv, 0)
     highest = residual_mv(params, offset_mv, TOP_CODE)
     if lowest > tolerance:
@@ -70,10 +77,15 @@ def physics_error(params, offset_mv, code):
     elif highest < -tolerance:
         expected = TOP_CODE
     else:
+        # Near the ends of the span one pass saturates short of its threshold, and the mean
+        # can then miss by up to the comparator offset.
+        allowed = tolerance
+        if lowest + tolerance > -threshold or highest - tolerance < threshold:
+            allowed += threshold
         left = residual_mv(params, offset_mv, code)
-        if abs(left) <= tolerance:
+        if abs(left) <= allowed:
             return None
-        return f"offset {offset_mv:.2f} mV at code {code} leaves {left:.2f} mV, more than {tolerance:.2f} mV"
+        return f"offset {offset_mv:.2f} mV at code {code} leaves {left:.2f} mV, more than {allowed:.2f} mV"
     if code == expected:
         return None
     return f"offset {offset_mv:.2f} mV is beyond the DAC's reach, so the code must saturate at {expected}, not {code}"
