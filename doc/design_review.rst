@@ -27,7 +27,8 @@ First review
        is high.
      - rx ``offset_after_mv`` at every corner, cal ``residual_offset_mv`` on 20
        samples, sarloop bench with +40 mV and -40 mV starts ending on opposite
-       sides of code 32. The calbench cases come *later*.
+       sides of code 32. calbench cases with offsets of either sign, inside
+       and beyond the DAC's span, and the keep rule of each pass.
    * - R2
      - With lop = lon the mixer has no differential small-signal gain, so
        ngspice's input-referred noise is infinite.
@@ -59,7 +60,8 @@ First review
      - rst_n is a bench port. Code 32, swap low and cal_done low hold under
        reset, code 32 is loaded at clock 1 and decisions start at clock 2.
      - rx at typical prints ``code_before`` and ``swap_before``; cal at
-       ss_1v08_m20; calbench cases with the code register at 0 *later*.
+       ss_1v08_m20; calbench cases with every register at 0 under reset and
+       cal_en raised at five phases of the clock.
    * - R6
      - At the slow corner the LO buffer emitters sit at 0.18 V, not 0.5 V, and
        a bias above VDD puts its tail in triode.
@@ -81,8 +83,7 @@ First review
      - A + B + 1 reaches 127, which wraps in a 6-bit sum.
      - low
      - The sum is 7 bits wide and one LSB of residual is budgeted.
-     - calbench vectors A = B = 63, A = 0 with B = 1, A = 40 with B = 42
-       *later*.
+     - calbench vectors A = B = 63, A = 0 with B = 1, A = 40 with B = 42.
    * - R9
      - The baseband swing at -30 dBm was stated 10 dB high.
      - low
@@ -113,8 +114,8 @@ Second review
      - Only rst_n clears the result. A rising edge of cal_en starts a search,
        and code and cal_done hold when cal_en falls.
      - rx and cal lower cal_en one clock after cal_done and measure the
-       offset afterwards; sarloop shows the code held. The calbench sequence
-       comes *later*.
+       offset afterwards; sarloop shows the code held; calbench lowers cal_en
+       after cal_done and during each pass, and raises it again.
    * - S2
      - Calibration can run before the bias settles after a supply ramp, and
        keep a code for the wrong operating point.
