@@ -22,7 +22,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
 CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 
-.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim layouts layout-plots rx cal-mc flow test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
 all: netlists cosim core-pex
 
@@ -54,6 +54,10 @@ rx: all
 # run calibration over the 20 mismatch samples
 cal-mc: all
 	signoff sim $(CONFIG) cal --corner ss_1v08_m20 --samples 20
+
+# take cal_sar through the stock OpenROAD flow into build/flow
+flow:
+	flow/run
 
 # run the tests, then sign off every configuration
 test: all
