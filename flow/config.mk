@@ -9,6 +9,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/cal_sar.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HIERARCHICAL = 0
 
+# Keep the decision pick as its own module, because flattened, ABC folds the
+# late comp back into the deep logic of the next code
+export SYNTH_KEEP_MODULES = cal_sar_pick
 
 # Time and repair at both Liberty corners
 export CORNERS = slow fast

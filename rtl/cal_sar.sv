@@ -28,11 +28,18 @@ module cal_sar (
   logic       start;
   logic [5:0] decided;
   logic [5:0] trial;
-  logic       keep;
-  logic [5:0] kept;
-  logic [6:0] sum;
-  logic [5:0] mean;
-  logic [5:0] code_next;
+  logic [5:0] kept_high;
+  logic [5:0] kept_low;
+  logic [6:0] sum_high;
+  logic [6:0] sum_low;
+  logic [5:0] code_next_high;
+  logic [5:0] code_next_low;
+  logic [5:0] stored_high;
+  logic [5:0] stored_low;
+  logic       pass_a_high;
+  logic       pass_a_low;
+  logic [5:0] stored_next;
+  logic       pass_a_next;
 
   assign code = code_stored ^ MIDSCALE;
   assign start = cal_en && !cal_en_last;
@@ -52,23 +59,56 @@ module cal_sar (
 
   assign trial = decided >> 1;
 
-  // Pass A keeps a bit while bbp is still below bbn, pass B with the inputs swapped
-  assign keep = swap ? comp : !comp;
-  assign kept = keep ? code : code & ~decided;
+  // comp settles late in the cycle, so both outcomes of a decision are
+  // prepared from the registers and comp only picks one at the flops.
+  // Pass A keeps a bit while bbp is still below bbn, pass B with the inputs swapped.
+  assign kept_high = swap ? code : code & ~decided;
+  assign kept_low  = swap ? code & ~decided : code;
 
-  // Round the mean in 7 bits, because A + B + 1 can reach 127
-  assign sum = {1'b0, pass_a} + {1'b0, kept} + 7'd1;
-  assign mean = sum[6:1];
+  // Round the mean in 7 bits, because A + B + 1 can reach 127. At LAST_B only
+  // bit 0 is decided, so the sum needs no decode of step.
+  assign sum_high = {1'b0, pass_a} + {1'b0, code[5:1], swap & code[0]} + 7'd1;
+  assign sum_low  = {1'b0, pass_a} + {1'b0, code[5:1], !swap & code[0]} + 7'd1;
 
   always_comb begin
     if (step == LAST_A) begin
-      code_next = MIDSCALE;
+      code_next_high = MIDSCALE;
+      code_next_low  = MIDSCALE;
     end else if (step == LAST_B) begin
-      code_next = mean;
+      code_next_high = sum_high[6:1];
+      code_next_low  = sum_low[6:1];
     end else begin
-      code_next = kept | trial;
+      code_next_high = kept_high | trial;
+      code_next_low  = kept_low | trial;
     end
   end
+
+  // Next code_stored and bit 0 of pass_a for either outcome. Only bit 0 is
+  // decided at LAST_A, so pass A takes the other bits from code.
+  always_comb begin
+    stored_high = code_stored;
+    stored_low  = code_stored;
+    pass_a_high = pass_a[0];
+    pass_a_low  = pass_a[0];
+    if (start) begin
+      stored_high = 6'd0;
+      stored_low  = 6'd0;
+    end else if (cal_en && step != 5'd0) begin
+      stored_high = code_next_high ^ MIDSCALE;
+      stored_low  = code_next_low ^ MIDSCALE;
+      if (step == LAST_A) begin
+        pass_a_high = kept_high[0];
+        pass_a_low  = kept_low[0];
+      end
+    end
+  end
+
+  cal_sar_pick pick (
+      .comp  (comp),
+      .high  ({stored_high, pass_a_high}),
+      .low   ({stored_low, pass_a_low}),
+      .picked({stored_next, pass_a_next})
+  );
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,11 +120,12 @@ module cal_sar (
       cal_done    <= 1'b0;
     end else begin
       cal_en_last <= cal_en;
+      code_stored <= stored_next;
+      pass_a[0]   <= pass_a_next;
 
       if (start) begin
         // Restart from midscale on every rising edge of cal_en
         step        <= 5'd1;
-        code_stored <= 6'd0;
         swap        <= 1'b0;
         cal_done    <= 1'b0;
       end else if (!cal_en) begin
@@ -92,11 +133,9 @@ module cal_sar (
         step <= 5'd0;
         swap <= 1'b0;
       end else if (step != 5'd0) begin
-        code_stored <= code_next ^ MIDSCALE;
-
         if (step == LAST_A) begin
-          pass_a <= kept;
-          swap   <= 1'b1;
+          pass_a[5:1] <= code[5:1];
+          swap        <= 1'b1;
         end
 
         if (step == LAST_B) begin
@@ -109,5 +148,18 @@ module cal_sar (
       end
     end
   end
+
+endmodule
+
+// Decision pick, a module of its own so that synthesis keeps comp one mux
+// away from the flops
+module cal_sar_pick (
+    input  logic       comp,
+    input  logic [6:0] high,
+    input  logic [6:0] low,
+    output logic [6:0] picked
+);
+
+  assign picked = comp ? high : low;
 
 endmodule
