@@ -40,8 +40,11 @@ write noise_core_10khz.raw
 noise v(bb_p,bb_n) vbb lin 1 1e6 1e6
 write noise_core_1mhz.raw onoise_spectrum
 
-* the core over the IF band, five points a decade, for the datasheet's curve
+* the core over the IF band, five points a decade, for the datasheet's curve.
+* A sweep leaves the integrated noise as the current plot, so step back to
+* the spectrum.
 noise v(bb_p,bb_n) vbb dec 5 1e3 100e6
+setplot previous
 write noise_core_band.raw onoise_spectrum
 
 * conversion gain over one IF period after 2 ns of settling
