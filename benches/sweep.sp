@@ -7,6 +7,10 @@ Channel output against input power at code 32
 .include sources.inc
 .include hold.inc
 
+* LO frequency, set with --at lo_hz=... for a sweep over the band
+.param sweep_lo_hz={lo_hz}
+.meas tran lo_ghz param='sweep_lo_hz / 1e9'
+
 * sparse solver and charge and voltage tolerances for the long transient
 .options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
 

@@ -9,6 +9,9 @@ from pathlib import Path
 
 CORNERS = ["tt_1v20_27", "ss_1v08_m20", "ff_1v32_85"]
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+# signoff sim shortens a long list of figures to its first few
+SHORTENED = re.compile(r"^[A-Za-z_][\w.]*=\S+ and \d+ more$")
 
 
 def parse_line(line):
@@ -16,12 +19,31 @@ def parse_line(line):
     label, _, text = line.partition(": ")
     values, reasons = {}, []
     for item in text.split(", "):
-        match = FIGURE.match(item.strip())
+        item = item.strip()
+        match = FIGURE.match(item)
         if match:
             values[match[1]] = float(match[2])
-        elif item.strip():
-            reasons.append(item.strip())
+        elif item and not SHORTENED.match(item):
+            reasons.append(item)
     return label, values, "; ".join(reasons)
+
+
+def printed(folder):
+    """Every 'name = number' line that a run's deck and post script printed, from its logs."""
+    values = {}
+    for name in ("run.log", "post.log"):
+        path = Path(folder) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    values[match[1]] = float(match[2])
+    return values
+
+
+def run_folder(out, bench, label):
+    """The folder of the run that signoff sim names with label ('BENCH CORNER name=value ...')."""
+    return Path(out) / "spec" / bench / re.sub(r"[ =]", "_", label.split(" ", 1)[1])
 
 
 def main(argv=None):
@@ -32,6 +54,7 @@ def main(argv=None):
     parser.add_argument("--at", help="signoff sim --at, e.g. tone_dbm=-50,-48")
     parser.add_argument("--output", help="CSV to write (default: runs/BENCH.csv)")
     parser.add_argument("--command", help="the make command to name in the CSV")
+    parser.add_argument("--from-logs", action="store_true", help="write the table from the logs of the last runs, without simulating")
     args = parser.parse_args(argv)
 
     output = Path(args.output or f"runs/{args.bench}.csv")
@@ -40,27 +63,40 @@ def main(argv=None):
 
     # simulate every corner at once, one ngspice run each
     for corner in args.corner or CORNERS:
-        command = ["signoff", "sim", args.config, args.bench, "--corner", corner, "--out", f"build/runs/{args.bench}.{corner}"]
+        out = f"build/runs/{output.stem}.{corner}"
+        command = ["signoff", "sim", args.config, args.bench, "--corner", corner, "--out", out]
         if args.at:
             command += ["--at", args.at]
+        if args.from_logs:
+            runs.append((corner, out, None))
+            continue
         print(f"record: {args.bench} at {corner} started", flush=True)
-        runs.append((corner, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+        runs.append((corner, out, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
 
     # keep every run, failed or not
-    for corner, process in runs:
-        log = process.communicate()[0]
-        Path(f"build/runs/{args.bench}.{corner}.log").write_text(log)
+    for corner, out, process in runs:
+        if process is None:
+            if not Path(f"{out}.log").is_file():
+                print(f"record: no log {out}.log to read", file=sys.stderr)
+                return 1
+            log = Path(f"{out}.log").read_text()
+        else:
+            log = process.communicate()[0]
+            Path(f"{out}.log").write_text(log)
         found = False
         for line in log.splitlines():
             if not line.startswith(f"{args.bench} {corner}"):
                 continue
             label, values, reason = parse_line(line)
+            if values and not reason:
+                values.update(printed(run_folder(out, args.bench, label)))
             found = True
             rows.append({"run": label, "status": "ok" if values and not reason else "FAIL", "reason": reason, **values})
             failed += bool(reason or not values)
         if not found:
             failed += 1
-            rows.append({"run": f"{args.bench} {corner}", "status": "FAIL", "reason": f"signoff sim exited {process.returncode} and printed no figures"})
+            status = "no exit status" if process is None else f"exited {process.returncode}"
+            rows.append({"run": f"{args.bench} {corner}", "status": "FAIL", "reason": f"signoff sim {status} and printed no figures"})
         print(f"record: {args.bench} at {corner} {rows[-1]['status']}", flush=True)
 
     # write the table with the command that made it
