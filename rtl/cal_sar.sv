@@ -25,13 +25,33 @@ module cal_sar (
   logic [5:0] code_stored;
   logic [5:0] pass_a;
 
+  // The decode of step and swap is registered beside them, from their next
+  // values, so that the next code starts at flops and the 2 ns clock is met
+  // at the slow corner. swap then drives only its port and its own flop.
+  logic       stepping;
+  logic       at_last_a;
+  logic       at_last_b;
+  logic [5:0] cleared_high;
+  logic [5:0] cleared_low;
+
+  // Bits 5 to 2 of the two passes, summed a clock ahead of LAST_B
+  logic [4:0] upper_sum;
+  logic [4:0] upper_sum_carried;
+
   logic       start;
+  logic [4:0] step_next;
+  logic [5:0] decided_next;
+  logic       swap_next;
   logic [5:0] decided;
   logic [5:0] trial;
   logic [5:0] kept_high;
   logic [5:0] kept_low;
-  logic [6:0] sum_high;
-  logic [6:0] sum_low;
+  logic       carry_high;
+  logic       carry_low;
+  logic [1:0] lower_high;
+  logic [1:0] lower_low;
+  logic [5:0] mean_high;
+  logic [5:0] mean_low;
   logic [5:0] code_next_high;
   logic [5:0] code_next_low;
   logic [5:0] stored_high;
@@ -44,39 +64,83 @@ module cal_sar (
   assign code = code_stored ^ MIDSCALE;
   assign start = cal_en && !cal_en_last;
 
-  // Pick the bit decided at this clock, none on a wait
+  // Count the steps of a search
   always_comb begin
-    case (step)
-      5'd1, 5'd11: decided = 6'b100000;
-      5'd3, 5'd13: decided = 6'b010000;
-      5'd5, 5'd15: decided = 6'b001000;
-      5'd7, 5'd17: decided = 6'b000100;
-      5'd8, 5'd18: decided = 6'b000010;
-      5'd9, 5'd19: decided = 6'b000001;
-      default:     decided = 6'b000000;
+    if (start) begin
+      // Restart from midscale on every rising edge of cal_en
+      step_next = 5'd1;
+    end else if (!cal_en || at_last_b) begin
+      // Abandon a search when cal_en falls, holding code and cal_done
+      step_next = 5'd0;
+    end else if (stepping) begin
+      step_next = step + 5'd1;
+    end else begin
+      step_next = step;
+    end
+  end
+
+  // Pick the bit decided at the next clock, none on a wait
+  always_comb begin
+    case (step_next)
+      5'd1, 5'd11: decided_next = 6'b100000;
+      5'd3, 5'd13: decided_next = 6'b010000;
+      5'd5, 5'd15: decided_next = 6'b001000;
+      5'd7, 5'd17: decided_next = 6'b000100;
+      5'd8, 5'd18: decided_next = 6'b000010;
+      5'd9, 5'd19: decided_next = 6'b000001;
+      default:     decided_next = 6'b000000;
     endcase
   end
 
+  // Swap the comparator's inputs for pass B
+  always_comb begin
+    if (start || !cal_en || at_last_b) begin
+      swap_next = 1'b0;
+    end else if (at_last_a) begin
+      swap_next = 1'b1;
+    end else begin
+      swap_next = swap;
+    end
+  end
+
+  assign decided = cleared_high | cleared_low;
   assign trial = decided >> 1;
 
   // comp settles late in the cycle, so both outcomes of a decision are
   // prepared from the registers and comp only picks one at the flops.
   // Pass A keeps a bit while bbp is still below bbn, pass B with the inputs swapped.
-  assign kept_high = swap ? code : code & ~decided;
-  assign kept_low  = swap ? code & ~decided : code;
+  assign kept_high = code & ~cleared_high;
+  assign kept_low  = code & ~cleared_low;
 
-  // Round the mean in 7 bits, because A + B + 1 can reach 127. At LAST_B only
-  // bit 0 is decided, so the sum needs no decode of step.
-  assign sum_high = {1'b0, pass_a} + {1'b0, code[5:1], swap & code[0]} + 7'd1;
-  assign sum_low  = {1'b0, pass_a} + {1'b0, code[5:1], !swap & code[0]} + 7'd1;
+  // The rounded mean is (A + B + 1) / 2, and A + B + 1 can reach 127. Bits 5
+  // to 2 of B are final a clock before LAST_B, so their sum with A is
+  // registered then, with and without a carry, and LAST_B only adds bits 1
+  // and 0. The rounding 1 and bits 0 of A and B carry into bit 1 if either
+  // bit is set. At LAST_B bit 0 of kept is bit 0 of B.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      upper_sum         <= 5'd0;
+      upper_sum_carried <= 5'd0;
+    end else begin
+      upper_sum         <= {1'b0, pass_a[5:2]} + {1'b0, code[5:2]};
+      upper_sum_carried <= {1'b0, pass_a[5:2]} + {1'b0, code[5:2]} + 5'd1;
+    end
+  end
+
+  assign carry_high = pass_a[0] | kept_high[0];
+  assign carry_low  = pass_a[0] | kept_low[0];
+  assign lower_high = {1'b0, pass_a[1]} + {1'b0, code[1]} + {1'b0, carry_high};
+  assign lower_low  = {1'b0, pass_a[1]} + {1'b0, code[1]} + {1'b0, carry_low};
+  assign mean_high  = {lower_high[1] ? upper_sum_carried : upper_sum, lower_high[0]};
+  assign mean_low   = {lower_low[1] ? upper_sum_carried : upper_sum, lower_low[0]};
 
   always_comb begin
-    if (step == LAST_A) begin
+    if (at_last_a) begin
       code_next_high = MIDSCALE;
       code_next_low  = MIDSCALE;
-    end else if (step == LAST_B) begin
-      code_next_high = sum_high[6:1];
-      code_next_low  = sum_low[6:1];
+    end else if (at_last_b) begin
+      code_next_high = mean_high;
+      code_next_low  = mean_low;
     end else begin
       code_next_high = kept_high | trial;
       code_next_low  = kept_low | trial;
@@ -93,10 +157,10 @@ module cal_sar (
     if (start) begin
       stored_high = 6'd0;
       stored_low  = 6'd0;
-    end else if (cal_en && step != 5'd0) begin
+    end else if (cal_en && stepping) begin
       stored_high = code_next_high ^ MIDSCALE;
       stored_low  = code_next_low ^ MIDSCALE;
-      if (step == LAST_A) begin
+      if (at_last_a) begin
         pass_a_high = kept_high[0];
         pass_a_low  = kept_low[0];
       end
@@ -112,39 +176,35 @@ module cal_sar (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cal_en_last <= 1'b0;
-      step        <= 5'd0;
-      code_stored <= 6'd0;
-      pass_a      <= 6'd0;
-      swap        <= 1'b0;
-      cal_done    <= 1'b0;
+      cal_en_last  <= 1'b0;
+      step         <= 5'd0;
+      stepping     <= 1'b0;
+      at_last_a    <= 1'b0;
+      at_last_b    <= 1'b0;
+      cleared_high <= 6'd0;
+      cleared_low  <= 6'd0;
+      code_stored  <= 6'd0;
+      pass_a       <= 6'd0;
+      swap         <= 1'b0;
+      cal_done     <= 1'b0;
     end else begin
-      cal_en_last <= cal_en;
-      code_stored <= stored_next;
-      pass_a[0]   <= pass_a_next;
+      cal_en_last  <= cal_en;
+      step         <= step_next;
+      stepping     <= step_next != 5'd0;
+      at_last_a    <= step_next == LAST_A;
+      at_last_b    <= step_next == LAST_B;
+      cleared_high <= swap_next ? 6'd0 : decided_next;
+      cleared_low  <= swap_next ? decided_next : 6'd0;
+      swap         <= swap_next;
+      code_stored  <= stored_next;
+      pass_a[0]    <= pass_a_next;
 
       if (start) begin
-        // Restart from midscale on every rising edge of cal_en
-        step        <= 5'd1;
-        swap        <= 1'b0;
-        cal_done    <= 1'b0;
-      end else if (!cal_en) begin
-        // Abandon a search when cal_en falls, holding code and cal_done
-        step <= 5'd0;
-        swap <= 1'b0;
-      end else if (step != 5'd0) begin
-        if (step == LAST_A) begin
-          pass_a[5:1] <= code[5:1];
-          swap        <= 1'b1;
-        end
-
-        if (step == LAST_B) begin
-          step     <= 5'd0;
-          swap     <= 1'b0;
-          cal_done <= 1'b1;
-        end else begin
-          step <= step + 5'd1;
-        end
+        cal_done <= 1'b0;
+      end else if (cal_en && at_last_a) begin
+        pass_a[5:1] <= code[5:1];
+      end else if (cal_en && at_last_b) begin
+        cal_done <= 1'b1;
       end
     end
   end
