@@ -109,7 +109,7 @@ powerup: all
 # record the channel's output against input power at the three corners (outside CI)
 SWEEP_DBM := -50,-48,-46,-44,-42,-40,-38,-36,-34,-32,-30,-28,-26,-24,-22,-20
 sweep-p1db: all
-	$(PYTHON) -m vband.record sweep --at tone_dbm=$(SWEEP_DBM) --output runs/sweep_p1db.csv --command "make sweep-p1db"
+	$(PYTHON) -m vband.record sweep --serial --at tone_dbm=$(SWEEP_DBM) --output runs/sweep_p1db.csv --command "make sweep-p1db"
 	$(PYTHON) -m vband.p1db runs/sweep_p1db.csv
 
 # record the datasheet's curves at the three corners, the band at typical (outside CI)

@@ -55,6 +55,7 @@ def main(argv=None):
     parser.add_argument("--output", help="CSV to write (default: runs/BENCH.csv)")
     parser.add_argument("--command", help="the make command to name in the CSV")
     parser.add_argument("--from-logs", action="store_true", help="write the table from the logs of the last runs, without simulating")
+    parser.add_argument("--serial", action="store_true", help="one corner at a time, for benches with many runs a corner")
     args = parser.parse_args(argv)
 
     output = Path(args.output or f"runs/{args.bench}.csv")
@@ -72,6 +73,8 @@ def main(argv=None):
             continue
         print(f"record: {args.bench} at {corner} started", flush=True)
         runs.append((corner, out, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))
+        if args.serial:
+            runs[-1][2].wait()
 
     # keep every run, failed or not
     for corner, out, process in runs:
