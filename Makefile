@@ -16,15 +16,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 # the kit's PCells need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 COSIM := build/cosim/cal_sar.so
+OSDI := build/model/vband_rx.osdi
 
 CROSSED := crossed/crossed.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
 CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 
-.PHONY: all netlists cosim layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
+.PHONY: all netlists cosim osdi layouts layout-plots rx cal-mc test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db clean
 
-all: netlists cosim core-pex
+all: netlists cosim osdi core-pex
 
 netlists: $(NETLISTS)
 
@@ -46,6 +47,13 @@ $(COSIM): rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	@# vlnggen names the library after a .v source; with .sv sources only it writes .so
 	@test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# compile the channel's Verilog-A model
+osdi: $(OSDI)
+
+$(OSDI): model/vband_rx.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # run the whole channel at one corner
 rx: all
@@ -94,7 +102,13 @@ crossed: $(CROSSED_RUNS)
 $(CROSSED_RUNS): all
 	@crossed/run $(word 2,$(subst -, ,$@)) $(word 3,$(subst -, ,$@))
 
-model sweep-p1db:
+# fit the model at one corner and keep its parameters
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	$(PYTHON) -m vband.model build/model/$(CORNER)/spec/model/$(CORNER)/params.json model/params/$(CORNER).json \
+	  --corner $(CORNER) --made-by "make model CORNER=$(CORNER)"
+
+sweep-p1db:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

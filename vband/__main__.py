@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, stability
+from . import benches, model, stability
 from .measure import MeasureError
 from .raw import RawError
 
@@ -20,10 +20,10 @@ def design_current(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m vband", description="Print a bench's figures as 'name = value'.")
-    parser.add_argument("bench", choices=["rx", "cal", "latch", "stress", "startup", "noise", "stability", "dacstep"])
+    parser.add_argument("bench", choices=["rx", "cal", "latch", "stress", "startup", "noise", "stability", "dacstep", "model"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="stability: models and corner (default: $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="stability: the cells (default: $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="stability, model: models and corner (default: $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="stability, model: the cells (default: $SIGNOFF_NETLIST)")
     parser.add_argument("--design", type=design_current, action="append", default=[], help="startup: NAME=AMPS of a sensed branch")
     args = parser.parse_args(argv)
     if not args.dir:
@@ -39,6 +39,10 @@ def main(argv=None):
                 parser.error("stability needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
             root = Path(__file__).resolve().parent.parent
             figures = stability.run(root, args.dir, args.header, args.netlist, benches.kelvin() - 273.15)
+        elif args.bench == "model":
+            if not args.header or not args.netlist:
+                parser.error("model needs --header and --netlist, or SIGNOFF_HEADER and SIGNOFF_NETLIST")
+            figures = model.run(Path(__file__).resolve().parent.parent, args.dir, args.header, args.netlist)
         elif args.bench == "noise":
             figures = benches.noise_estimate(args.dir, benches.kelvin())
         else:

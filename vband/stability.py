@@ -99,11 +99,11 @@ def write_deck(folder, root, header, netlist):
     return deck
 
 
-def simulate(deck):
+def simulate(deck, label="stability"):
     """Run ngspice on a deck in its own folder, and fail on any error it reports."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
-    print(f"stability: ngspice {deck.name}")
+    print(f"{label}: ngspice {deck.name}")
     try:
         with log.open("w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT)
@@ -114,7 +114,7 @@ def simulate(deck):
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(errors[:3]) or 'see ' + log.name}")
     child = os.times()
-    print(f"stability: ngspice done, {child.children_user + child.children_system:.1f} s of CPU")
+    print(f"{label}: ngspice done, {child.children_user + child.children_system:.1f} s of CPU")
     return log
 
 

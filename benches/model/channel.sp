@@ -1,0 +1,17 @@
+Whole channel at code 32, converting a 61 GHz tone, for the model comparison
+
+* -50 dBm tone from the start, the code held at 32 with no calibration
+.param tone_emf=2m tone_start=0
+.include ../sources.inc
+.include ../hold.inc
+
+* A 0.8 ps step with ngspice's own truncation tolerance moved the rx gain by
+* 0.02 dB against 0.4 ps (design notes, transient step), at half the CPU.
+.options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
+
+.control
+save v(vdd) v(rf_emf) v(bb_p) v(bb_n)
+tran 0.8p 12n 0 0.8p
+write channel.raw v(vdd) v(rf_emf) v(bb_p) v(bb_n)
+.endc
+.end
