@@ -42,14 +42,14 @@ module vband_rx(rf, lo_p, lo_n, bb_p, bb_n, code5, code4, code3, code2, code1, c
     real code, dc_volts, dc_amps, comparator_input, swapped;
 
     analog begin
-        // impedance of the output and the bench load at the IF
+        // find the output's impedance with the bench load at the IF
         omega = 2 * `M_PI * if_hz;
         load_g = 1 / output_ohm + 1 / load_ohm;
         total_c = output_farad + load_farad;
         impedance = 1 / sqrt(load_g * load_g + omega * omega * total_c * total_c);
         transconductance = pow(10, gain_db / 20) / impedance;
 
-        // input match
+        // match the RF and LO inputs
         I(rf, vss) <+ V(rf, vss) / input_ohm;
         I(lo_p, lo_n) <+ V(lo_p, lo_n) / lo_ohm;
 
@@ -65,21 +65,22 @@ module vband_rx(rf, lo_p, lo_n, bb_p, bb_n, code5, code4, code3, code2, code1, c
         // of 4/pi, which the pi/2 returns to the fitted gain.
         lo_switch = tanh(V(lo_p, lo_n) / lo_knee);
 
-        // DAC code from six logic levels
+        // read the DAC code from six logic levels
         code = `level(code0) + 2 * `level(code1) + 4 * `level(code2)
             + 8 * `level(code3) + 16 * `level(code4) + 32 * `level(code5);
 
-        // offset at code 32 and the DAC step, both fitted into the bench load
+        // add the offset at code 32 and the DAC steps, both fitted into the bench load
         dc_volts = 1e-3 * (offset_mv + dac_step_mv * (code - 32));
         dc_amps = dc_volts * (1 / output_ohm + 1 / load_ohm);
 
-        // Norton output into its own resistance, split about the load drop below vdd
+        // drive the output's own resistance, split about the load drop below vdd
         I(bb_n, bb_p) <+ transconductance * `M_PI / 2 * compressed * lo_switch + dc_amps;
         I(bb_p, vdd) <+ (V(bb_p, vdd) + load_drop_v) / (0.5 * output_ohm);
         I(bb_n, vdd) <+ (V(bb_n, vdd) + load_drop_v) / (0.5 * output_ohm);
         I(bb_p, bb_n) <+ output_farad * ddt(V(bb_p, bb_n));
 
-        // comparator: swap crosses the inputs, and comp is high when inp is above inn
+        // Compare bb_p and bb_n, crossed while swap is high. comp is high when inp
+        // is above inn by more than the offset.
         swapped = `level(swap);
         comparator_input = (1 - 2 * swapped) * V(bb_p, bb_n);
         V(comp, vss) <+ V(vdd, vss) * 0.5 * (1 + tanh(comparator_gain * (comparator_input - 1e-3 * comparator_offset_mv) / latch_knee));

@@ -8,9 +8,14 @@ Whole channel at code 32, converting a 61 GHz tone, for the model comparison
 * A 0.8 ps step with ngspice's own truncation tolerance moved the rx gain by
 * 0.02 dB against 0.4 ps (design notes, transient step), at half the CPU.
 .options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
+.csparam clock_high={vdd}
 
 .control
-save v(vdd) v(rf_emf) v(bb_p) v(bb_n)
+* Hold the clock high, with the comparator in reset, because the code is held
+* and the first falling clock edge stopped the 0.8 ps run with "timestep too
+* small" in the quad.
+alter @vclk[pulse] = [ $&clock_high $&clock_high 0 50p 50p 0.95n 2n ]
+save v(vdd) v(rf_emf) v(bb_p) v(bb_n) v(clk)
 tran 0.8p 12n 0 0.8p
 write channel.raw v(vdd) v(rf_emf) v(bb_p) v(bb_n)
 .endc
