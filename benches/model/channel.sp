@@ -11,12 +11,13 @@ Whole channel at code 32, converting a 61 GHz tone, for the model comparison
 .csparam clock_high={vdd}
 
 .control
-* Hold the clock high, with the comparator in reset, because the code is held
-* and the first falling clock edge stopped the 0.8 ps run with "timestep too
-* small" in the quad.
-alter @vclk[pulse] = [ $&clock_high $&clock_high 0 50p 50p 0.95n 2n ]
+* Hold the clock high, with the comparator in reset, because the code is held.
+* Breakpoints on the grid of the 0.8 ps step (clock edges at odd nanoseconds,
+* a stop at 12 ns) stopped the run with "timestep too small", so the clock has
+* no edge and the run stops at 12.01 ns.
+alter @vclk[pulse] = [ $&clock_high $&clock_high 0 50p 50p 1u 2u ]
 save v(vdd) v(rf_emf) v(bb_p) v(bb_n) v(clk)
-tran 0.8p 12n 0 0.8p
+tran 0.8p 12.01n 0 0.8p
 write channel.raw v(vdd) v(rf_emf) v(bb_p) v(bb_n)
 .endc
 .end

@@ -31,7 +31,7 @@ save v(rf_emf) v(bb_p) v(bb_n)
 foreach level 2m 6.325m 10.02m 12.62m 15.88m 20m 25.18m 31.70m 39.91m 50.24m 63.25m 79.62m 100.2m 126.2m 158.9m 200m 251.8m 317m 399.1m 502.4m 632.5m
   alterparam tone_emf = $level
   reset
-  tran 0.5p 11n 0 0.5p
+  tran 0.5p 11.0001n 0 0.5p
   write sweep.raw v(rf_emf) v(bb_p) v(bb_n)
   destroy all
 end

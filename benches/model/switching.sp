@@ -69,9 +69,9 @@ write switching_ac.raw output_v
 destroy all
 alter @iprobe[acmag]=0
 
-* convert both levels
+* convert both levels, stopping off the grid of the step (benches/model/channel.sp)
 save v(bbp) v(bbn) i(vsense_ep) i(vsense_en) v(level)
-tran 0.8p 10.5632n 0 0.8p
+tran 0.8p 10.5636n 0 0.8p
 write switching.raw v(bbp) v(bbn) i(vsense_ep) i(vsense_en) v(level)
 .endc
 .end
