@@ -79,6 +79,15 @@ def test_limiter_fit_recovers_gain_and_limit():
     assert fit.dbm(stage["input_1db"]) == pytest.approx(fit.dbm(fit.LIMITER_U1DB * limit), abs=0.05)
 
 
+def test_limiter_fit_leaves_out_levels_past_its_depth():
+    gain, limit = 0.2, 0.01
+    # the fourth level is compressed by 6.5 dB, and the last two follow no limiter
+    inputs = [0.003, 0.006, 0.012, 0.025, 0.05, 0.1]
+    outputs = [gain * tanh_fundamental(x, limit) for x in inputs[:4]] + [0.003, 0.0031]
+    stage = fit.fit_limiter(inputs, outputs)
+    assert stage["limit"] == pytest.approx(limit, rel=1e-3)
+
+
 def test_limiter_fit_of_a_linear_stage_has_no_limit():
     stage = fit.fit_limiter([1e-3, 1e-2, 1e-1], [2e-3, 2e-2, 2e-1])
     assert stage["gain"] == pytest.approx(2.0, rel=1e-3)

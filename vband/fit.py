@@ -55,13 +55,19 @@ def _checked(inputs, outputs, least=2):
     return inputs, outputs
 
 
-def fit_limiter(inputs, outputs, tolerance_db=0.3):
+def fit_limiter(inputs, outputs, tolerance_db=0.3, depth_db=3.0):
     """Small-signal gain and limit L of a soft limiter g L tanh(x / L) through measured fundamentals.
 
-    Returns gain, limit (inf when the levels show no compression) and the
-    input amplitude of its 1 dB compression point.
+    Only the levels up to the first one compressed by depth_db against the
+    lowest are fitted, because the 1 dB point lies among them and deeper levels
+    follow other mechanisms. Returns gain, limit (inf when the levels show no
+    compression) and the input amplitude of its 1 dB compression point.
     """
     inputs, outputs = _checked(inputs, outputs)
+    compression = 20 * np.log10((outputs[0] / inputs[0]) / (outputs / inputs))
+    deep = np.flatnonzero(compression >= depth_db)
+    if len(deep):
+        inputs, outputs = _checked(inputs[:deep[0] + 1], outputs[:deep[0] + 1])
     scale = inputs[-1]
     measured = np.log(outputs / inputs)
 

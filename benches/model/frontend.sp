@@ -38,9 +38,9 @@ settype notype input_v source_v emitter_i
 write frontend_ac.raw input_v source_v emitter_i
 destroy all
 
-* convert one level a run, EMF/2 at -40, -26, -22, -18 and -14 dBm
+* convert one level a run, EMF/2 at -40, -32, -26, -22, -18 and -14 dBm
 save v(rf_emf) i(vsense_ep) i(vsense_en)
-foreach level 6.325m 31.70m 50.24m 79.62m 126.2m
+foreach level 6.325m 15.89m 31.70m 50.24m 79.62m 126.2m
   alterparam rf_emf = $level
   reset
   tran 0.45p 1n 0 0.45p
