@@ -9,13 +9,15 @@ from vband.measure import MeasureError
 from vband.raw import RawError
 
 
-def sweep_run(folder, rf_hz=61e9, emf=2e-3, if_amplitude=10e-3):
-    # tone and baseband of a channel with a known gain, 12 ns at 0.25 ps
+def sweep_run(folder, lo_hz=60.9e9, emf=2e-3, if_amplitude=10e-3, lo_line=True):
+    # tone, a larger LO leak and the baseband of a channel with a known gain, 12 ns at 0.25 ps
     t = np.arange(0, 12e-9 + 1e-16, 0.25e-12)
-    rf = emf * np.sin(2 * np.pi * rf_hz * t)
+    rf = emf * np.sin(2 * np.pi * (lo_hz + 100e6) * t) + 6.3e-3 * np.sin(2 * np.pi * lo_hz * t)
     baseband = 0.02 + if_amplitude * np.sin(2 * np.pi * 100e6 * t + 0.4)
     write_raw(folder / "sweep.raw", [{"time": t, "v(vdd)": np.full_like(t, 1.2), "v(rf_emf)": rf,
                                       "v(bb_p)": 1.0 + baseband / 2, "v(bb_n)": 1.0 - baseband / 2}])
+    if lo_line:
+        (folder / "run.log").write_text(f"Doing analysis at TEMP = 27.000000\nlo_ghz              =  {lo_hz / 1e9:.5e}\n")
     return folder
 
 
@@ -32,7 +34,7 @@ def test_sweep_catches_factor_of_two(tmp_path):
 
 
 def test_sweep_follows_the_tone_over_the_band(tmp_path):
-    figures = benches.sweep(sweep_run(tmp_path, rf_hz=57.1e9, emf=4e-3))
+    figures = benches.sweep(sweep_run(tmp_path, lo_hz=57e9, emf=4e-3))
     assert figures["rf_ghz"] == pytest.approx(57.1)
     assert figures["input_dbm"] == pytest.approx(-43.98, abs=0.01)
     assert figures["gain_db"] == pytest.approx(13.98, abs=0.05)
@@ -41,6 +43,12 @@ def test_sweep_follows_the_tone_over_the_band(tmp_path):
 def test_sweep_without_a_tone_fails(tmp_path):
     with pytest.raises(MeasureError):
         benches.sweep(sweep_run(tmp_path, emf=0.0))
+
+
+def test_sweep_without_the_lo_line_reads_the_default_lo(tmp_path):
+    figures = benches.sweep(sweep_run(tmp_path, lo_line=False))
+    assert figures["rf_ghz"] == pytest.approx(61.0)
+    assert figures["input_dbm"] == pytest.approx(-50.0, abs=0.01)
 
 
 def test_missing_sweep_raw_fails(tmp_path):

@@ -78,23 +78,28 @@ def cal(folder):
 
 def sweep(folder):
     """Input power, output amplitude and gain over the last IF period, code held."""
-    plot = raw.last(Path(folder) / "sweep.raw")
+    folder = Path(folder)
+    plot = raw.last(folder / "sweep.raw")
     t = plot["time"]
     stop = float(t[-1])
     start = stop - 1 / IF_HZ
 
-    # find the tone's frequency, which a sweep over the band moves with the LO
-    rf = plot["v(rf_emf)"]
-    edges = measure.crossings(t, rf - measure.mean(t, rf, start, stop), 0.0)
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if len(edges) < 100:
-        raise MeasureError(f"sweep.raw holds {len(edges)} tone cycles in its last IF period")
-    rf_hz = round((len(edges) - 1) / (edges[-1] - edges[0]) / IF_HZ) * IF_HZ
+    # take the LO frequency that the deck printed, with the tone 100 MHz above it
+    lo_hz = LO_HZ
+    log = folder / "run.log"
+    if log.is_file():
+        for line in log.read_text(errors="replace").splitlines():
+            name, _, value = line.partition("=")
+            if name.strip() == "lo_ghz":
+                lo_hz = round(float(value.split()[0]) * 1e9 / IF_HZ) * IF_HZ
 
+    # fit the tone and the LO leak together, since the leak is the larger at low levels
     output, = measure.tones(t, plot["v(bb_p)"] - plot["v(bb_n)"], [IF_HZ], start, stop, step=1e-12)
-    tone, = measure.tones(t, rf, [rf_hz], start, stop)
+    tone, _ = measure.tones(t, plot["v(rf_emf)"], [lo_hz + IF_HZ, lo_hz], start, stop)
+    if tone < 1e-6:
+        raise MeasureError(f"no tone at {(lo_hz + IF_HZ) / 1e9:g} GHz in v(rf_emf)")
     return {
-        "rf_ghz": rf_hz / 1e9,
+        "rf_ghz": (lo_hz + IF_HZ) / 1e9,
         "input_dbm": 10 * np.log10((tone / 2) ** 2 / (2 * 50) / 1e-3),
         "if_amplitude_mv": output * 1e3,
         "gain_db": measure.gain_db(output, tone / 2),
