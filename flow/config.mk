@@ -10,8 +10,9 @@ export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HIERARCHICAL = 0
 
 # Keep the decision pick as its own module, because flattened, ABC folds the
-# late comp back into the deep logic of the next code
-export SYNTH_KEEP_MODULES = cal_sar_pick
+# late comp back into the deep logic of the next code. Keep the output flops
+# too, because flattened, yosys merges them with code_stored and swap_stored.
+export SYNTH_KEEP_MODULES = cal_sar_pick cal_sar_out
 
 # Time and repair at both Liberty corners
 export CORNERS = slow fast

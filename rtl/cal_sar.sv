@@ -23,11 +23,12 @@ module cal_sar (
   logic       cal_en_last;
   logic [4:0] step;
   logic [5:0] code_stored;
+  logic       swap_stored;
   logic [5:0] pass_a;
 
   // The decode of step and swap is registered beside them, from their next
   // values, so that the next code starts at flops and the 2 ns clock is met
-  // at the slow corner. swap then drives only its port and its own flop.
+  // at the slow corner.
   logic       stepping;
   logic       at_last_a;
   logic       at_last_b;
@@ -60,8 +61,9 @@ module cal_sar (
   logic       pass_a_low;
   logic [5:0] stored_next;
   logic       pass_a_next;
+  logic [5:0] code_now;
 
-  assign code = code_stored ^ MIDSCALE;
+  assign code_now = code_stored ^ MIDSCALE;
   assign start = cal_en && !cal_en_last;
 
   // Count the steps of a search
@@ -99,7 +101,7 @@ module cal_sar (
     end else if (at_last_a) begin
       swap_next = 1'b1;
     end else begin
-      swap_next = swap;
+      swap_next = swap_stored;
     end
   end
 
@@ -109,8 +111,8 @@ module cal_sar (
   // comp settles late in the cycle, so both outcomes of a decision are
   // prepared from the registers and comp only picks one at the flops.
   // Pass A keeps a bit while bbp is still below bbn, pass B with the inputs swapped.
-  assign kept_high = code & ~cleared_high;
-  assign kept_low  = code & ~cleared_low;
+  assign kept_high = code_now & ~cleared_high;
+  assign kept_low  = code_now & ~cleared_low;
 
   // The rounded mean is (A + B + 1) / 2, and A + B + 1 can reach 127. Bits 5
   // to 2 of B are final a clock before LAST_B, so their sum with A is
@@ -122,15 +124,15 @@ module cal_sar (
       upper_sum         <= 5'd0;
       upper_sum_carried <= 5'd0;
     end else begin
-      upper_sum         <= {1'b0, pass_a[5:2]} + {1'b0, code[5:2]};
-      upper_sum_carried <= {1'b0, pass_a[5:2]} + {1'b0, code[5:2]} + 5'd1;
+      upper_sum         <= {1'b0, pass_a[5:2]} + {1'b0, code_now[5:2]};
+      upper_sum_carried <= {1'b0, pass_a[5:2]} + {1'b0, code_now[5:2]} + 5'd1;
     end
   end
 
   assign carry_high = pass_a[0] | kept_high[0];
   assign carry_low  = pass_a[0] | kept_low[0];
-  assign lower_high = {1'b0, pass_a[1]} + {1'b0, code[1]} + {1'b0, carry_high};
-  assign lower_low  = {1'b0, pass_a[1]} + {1'b0, code[1]} + {1'b0, carry_low};
+  assign lower_high = {1'b0, pass_a[1]} + {1'b0, code_now[1]} + {1'b0, carry_high};
+  assign lower_low  = {1'b0, pass_a[1]} + {1'b0, code_now[1]} + {1'b0, carry_low};
   assign mean_high  = {lower_high[1] ? upper_sum_carried : upper_sum, lower_high[0]};
   assign mean_low   = {lower_low[1] ? upper_sum_carried : upper_sum, lower_low[0]};
 
@@ -174,6 +176,18 @@ module cal_sar (
       .picked({stored_next, pass_a_next})
   );
 
+  // The ports have flops of their own, loaded on the same edge and from the
+  // same next values as code_stored and swap_stored, so that no port waits
+  // behind the fanout of the next-code logic.
+  cal_sar_out out (
+      .clk        (clk),
+      .rst_n      (rst_n),
+      .stored_next(stored_next),
+      .swap_next  (swap_next),
+      .code       (code),
+      .swap       (swap)
+  );
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cal_en_last  <= 1'b0;
@@ -185,7 +199,7 @@ module cal_sar (
       cleared_low  <= 6'd0;
       code_stored  <= 6'd0;
       pass_a       <= 6'd0;
-      swap         <= 1'b0;
+      swap_stored  <= 1'b0;
       cal_done     <= 1'b0;
     end else begin
       cal_en_last  <= cal_en;
@@ -195,14 +209,14 @@ module cal_sar (
       at_last_b    <= step_next == LAST_B;
       cleared_high <= swap_next ? 6'd0 : decided_next;
       cleared_low  <= swap_next ? decided_next : 6'd0;
-      swap         <= swap_next;
+      swap_stored  <= swap_next;
       code_stored  <= stored_next;
       pass_a[0]    <= pass_a_next;
 
       if (start) begin
         cal_done <= 1'b0;
       end else if (cal_en && at_last_a) begin
-        pass_a[5:1] <= code[5:1];
+        pass_a[5:1] <= code_now[5:1];
       end else if (cal_en && at_last_b) begin
         cal_done <= 1'b1;
       end
@@ -221,5 +235,35 @@ module cal_sar_pick (
 );
 
   assign picked = comp ? high : low;
+
+endmodule
+
+// Output flops, a module of its own so that synthesis does not merge them
+// with code_stored and swap_stored, which also feed the next-code logic
+module cal_sar_out (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [5:0] stored_next,
+    input  logic       swap_next,
+    output logic [5:0] code,
+    output logic       swap
+);
+
+  localparam logic [5:0] MIDSCALE = 6'd32;
+
+  logic [5:0] code_held;
+
+  // Invert bit 5 as in code_stored, so that reset gives code 32
+  assign code = code_held ^ MIDSCALE;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code_held <= 6'd0;
+      swap      <= 1'b0;
+    end else begin
+      code_held <= stored_next;
+      swap      <= swap_next;
+    end
+  end
 
 endmodule
