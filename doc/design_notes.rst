@@ -195,6 +195,37 @@ d_cosim delay
    Not only the bridges but d_cosim itself defaults to a 1 ns delay, which
    would eat half a clock. Every bench sets ``delay=10p`` on the model.
 
+comp through the rounding adder
+   In the first run of the stock OpenROAD flow (flow/run) the SAR missed
+   setup by 1.68 ns at the slow Liberty corner. comp passed through about
+   1.9 ns of logic, the keep rule, the next code and the rounding adder of
+   the mean, and it arrives late in the cycle (its input delay is 1.625 ns,
+   because the comparator's slowest 0.5 mV decision settles 375 ps before
+   the SAR's edge at ss_1v08_m20). The SAR now prepares its next state for
+   both values of comp from its registers, and comp only picks one of the
+   two at the flops, in the module cal_sar_pick, which the flow keeps
+   (SYNTH_KEEP_MODULES). The step decode, the clear masks and the swap are
+   registered one clock ahead, and the upper bits of the mean are summed a
+   clock before the last step, so no register path crosses the decode or an
+   adder. yosys proves the outputs identical, clock by clock, to the first
+   RTL (equiv_make, equiv_simple -seq 2, equiv_induct). The slack went from
+   -1.68 to -0.96, -0.22, -0.11, -0.04 and -0.01 ns over these steps, the
+   last on the code output port, whose flop also fed the next-code logic
+   through a buffer that the resizer put ahead of the port. The code and swap
+   ports now have flops of their own (module cal_sar_out, also kept), loaded
+   from the same next state, and the flow meets setup with 0.03 ns and hold
+   with 0.05 ns, with no routing violation.
+
+Code later than the benches step it
+   In the routed SAR, code and swap leave 0.81 to 0.94 ns after clk_buf at
+   the slow Liberty corner (1.08 V, 125 C), while the channel benches give
+   the d_cosim SAR 10 ps and its bridges 20 ps, and the dacstep bench steps
+   the code 20 to 40 ps after the clock. At the analog slow corner (-20 C)
+   the logic is faster than the Liberty's 125 C, so the benches are not
+   wrong by the whole difference, but the DAC's settling before the
+   comparator's decision at the falling edge is shorter in silicon than in
+   the benches. This was not simulated and is not mended.
+
 Channel
 -------
 
