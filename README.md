@@ -40,11 +40,11 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 
 In that CI run the noise bench lost its operating point at ss_1v08_m20, and the latch bench at every corner, so those rows gave no figure there. Both benches now skip ngspice's first Newton solve (`noopiter`), with which the noise bench's operating points converge at all three corners. The latch bench then converges at tt_1v20_27 and ss_1v08_m20 with ngspice's default gmin steps, and at ff_1v32_85 only with the finer steps of the other benches, so its rows stay on the pending list. The latch figures and the noise figures at ss_1v08_m20 come from `signoff sim signoff/vband.toml` runs of the final benches after the CI run (the latch at ff_1v32_85 with the finer steps). The operating point of the extracted channel is the open problem of doc/design_notes.rst (Layout, operating point of the extracted channel), and `signoff/pending` lists what it leaves unmet.
 
-To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. The rows that wait for parts not built yet (the Verilog-A model, the cocotb bench and the OpenROAD flow of the SAR) are listed in `signoff/pending`, with every other open item.
+To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. `signoff/pending` lists every item that is not met, with its best figure.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Python 3 with numpy and scipy, and `signoff`, the sign-off command of this project. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Verilator, Magic, KLayout's Python module, OpenVAF, Icarus Verilog, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`), Python 3 with the packages of `requirements.txt` (numpy, scipy, pytest, cocotb, matplotlib), and `signoff`, the sign-off command of this project. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
 make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
@@ -67,6 +67,24 @@ The four cells of the core are drawn, each by one Magic Tcl script in `layout/` 
 ![quad](doc/layout_quad.png) ![lo_buffer](doc/layout_lo_buffer.png) ![comparator](doc/layout_comparator.png) ![offset_dac](doc/layout_offset_dac.png)
 
 `make core-lvs` runs DRC and LVS of the four cells (`signoff run signoff/core.toml --only drawn`), and `make core-pex` extracts them with their capacitance to `build/extracted/` and joins each MOS's fingers and each parallel resistor's units again into `build/merged/` (layout/merge_fingers.py), because a device for every finger would cost the long transients half again their CPU time. Every row of `signoff/vband.toml` runs on those merged netlists. The wires between the cells, which no drawn cell contains, carry estimated loads in `spice/rx_core.spice`. `signoff/core.toml` signs off the drawn core alone: DRC, LVS, extraction and the DAC's span into the quad loads (coredac bench). `make layout-plots` redraws the pictures above.
+
+## Model and logic
+
+The channel has a Verilog-A model, `model/vband_rx.va`, compiled with OpenVAF. It models the input match, the conversion gain with a tanh limiter fitted to the input 1 dB compression point, the output offset at code 32, the DAC's step from the code, the comparator's offset and gain with the swap, and the output's resistance and capacitance. At each corner the model bench fits it from short block runs (the front end into the quad at balanced bias, the switching core at two RF levels, the DAC's operating points and the comparator's offset, gain and noise) and compares the compiled model with a 12 ns transistor run of the whole channel at code 32. `make model CORNER=tt_1v20_27` runs the bench (about 5 CPU minutes) and writes the fitted parameters to `model/params/CORNER.json`.
+
+The calibration logic has a self-checking cocotb bench in Icarus (`make calbench`, or `python3 -m vband.calbench`). It drives cal_sar with comparator decisions drawn from the fitted offset, gain, noise and DAC step of `model/params/tt_1v20_27.json`, and compares every clock of each search with a Python reference of the search. It also checks that the final code nulls the offset within one LSB plus noise, or saturates at 0 or 63 beyond the DAC's span. Its 20 cases cover the review cases R1, R5, R8 and S1 (doc/design_review.rst), a reset test that fails on any unknown output, and the 20 clocks from enable to cal_done. It prints `failures` and `unknown_outputs`.
+
+`make flow` takes cal_sar through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) into `build/flow` and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the final reports. It times the slow and fast Liberty corners at 500 MHz with a 5% derate. comp arrives 375 ps before the clock edge, as the latch bench measures at ss_1v08_m20, and code and swap must reach rx by the falling edge. The SAR prepares its next state for both comparator outcomes, so comp only picks between them at the flops (doc/design_notes.rst, comp through the rounding adder). One run takes about 4 CPU minutes.
+
+## Recorded runs
+
+Runs longer than CI are make targets that record their figures, failures too, in `runs/` with the command in the first line of each table. `doc/plots.py` (`make plots`) draws the datasheet's curves from them (doc/datasheet.rst).
+
+| Target | Table | What it runs |
+|---|---|---|
+| `make powerup` | runs/powerup.csv | supply ramped from 0 V in 100 ns, cal_en 500 ns after the ramp, calibration and the offset after it, at the three corners (review case S2) |
+| `make sweep-p1db` | runs/sweep_p1db.csv | the channel at code 32 from -50 to -20 dBm in 2 dB steps at the three corners, and the P1dB of each corner |
+| `make datasheet-runs` | runs/s11.csv, runs/noise.csv, runs/dactransfer.csv, runs/gain_band.csv | S11 and the noise estimate over IF at the three corners, the output offset at every DAC code, and the gain from 57 to 66 GHz at tt_1v20_27 |
 
 ## Interface
 
@@ -96,10 +114,13 @@ Keep cal_en low for at least 500 ns after the supply reaches its final value, be
 | xschem | leaf cells: lna, mixer_gm, quad, lo_buffer, offset_dac, comparator, bias_gen |
 | spice | lumped coils and transformers, the front end, rx_core and rx |
 | rtl | cal_sar and its d_cosim wrapper |
-| benches | ngspice decks of the specification's rows, and channel.toml with the cells, models and benches that every configuration includes; blocks/ holds the block bring-up benches |
-| vband | Python measurements that read the raw files and print figures |
-| tests | pytest tests of the measurements, with their own input decks in tests/cases |
+| model | the Verilog-A model and its fitted parameters at each corner (model/params, written by `make model`) |
+| benches | ngspice decks of the specification's rows, and channel.toml with the cells, models and benches that every configuration includes; blocks/ holds the block bring-up benches, model/ the model bench's decks |
+| vband | Python measurements that read the raw files and print figures, the model's fit, the cocotb bench (vband/calbench), the flow's report reader and the recorder of long runs |
+| flow | the OpenROAD flow script of cal_sar, its settings and constraints |
+| tests | pytest tests of the measurements, with their own inputs in tests/cases and the planted faults in tests/faults |
 | layout | one Magic script a core cell, the PCell maker, the finger merger and the plotter |
 | signoff | the configurations of the channel and of the drawn core, the locked limits and the pending list |
+| runs | recorded runs longer than CI, each table with the command that wrote it |
 | crossed | the crossed-corner configuration and the scripts of `make crossed` (doc/crossed_corners.rst) |
-| doc | design review, design notes, crossed corners and the layout pictures |
+| doc | datasheet, design review, design notes, crossed corners, the curves' plotter and the pictures |
