@@ -10,6 +10,10 @@ import numpy as np
 from .measure import MeasureError
 
 
+class NoCompression(MeasureError):
+    """A sweep whose gain falls by less than 1 dB at its highest level."""
+
+
 def p1db(inputs_dbm, gains_db):
     """Input power at which the gain has fallen 1 dB below its small-signal value (the two lowest levels)."""
     inputs = np.asarray(inputs_dbm, dtype=float)
@@ -21,7 +25,7 @@ def p1db(inputs_dbm, gains_db):
     drop = gains[:2].mean() - gains
     beyond = np.nonzero(drop >= 1.0)[0]
     if not len(beyond):
-        raise MeasureError(f"the gain falls only {drop.max():.2f} dB up to {inputs[-1]:g} dBm")
+        raise NoCompression(f"the gain falls only {drop.max():.2f} dB up to {inputs[-1]:.1f} dBm, so the input P1dB lies above it")
     high = beyond[0]
     low = high - 1
     return float(np.interp(1.0, [drop[low], drop[high]], [inputs[low], inputs[high]]))
@@ -50,6 +54,8 @@ def main(argv=None):
         inputs, gains = zip(*points)
         try:
             print(f"{corner}: gain {np.mean(sorted(points)[0:2], axis=0)[1]:.2f} dB, input P1dB {p1db(inputs, gains):.1f} dBm, {len(points)} levels")
+        except NoCompression as error:
+            print(f"{corner}: {error}")
         except MeasureError as error:
             failed += 1
             print(f"{corner}: {error}")
