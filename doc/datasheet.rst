@@ -97,10 +97,10 @@ README's results, and the make targets are recorded runs under runs/.
      - rx (CI)
    * - Offset before calibration, code 32
      - 
-     - 36.1 mV
-     - 29.9 mV
-     - 39.6 mV
-     - make powerup
+     - 36.2 mV
+     - 29.8 mV
+     - 39.7 mV
+     - rx (CI)
    * - Residual offset, 20 mismatch samples
      - at most 8 mV
      - 
@@ -112,31 +112,31 @@ README's results, and the make targets are recorded runs under runs/.
      - 20
      - 20
      - 20
-     - make powerup
+     - rx (CI)
    * - DSB noise figure at 100 MHz IF (estimate)
      - at most 9 dB
      - 6.0 dB
      - 6.8 dB
      - 5.6 dB
-     - make datasheet-runs (noise)
+     - noise (CI)
    * - DSB noise figure at 10 kHz IF (estimate)
      - at most 9 dB
      - 7.3 dB
      - 8.2 dB
      - 6.8 dB
-     - make datasheet-runs (noise)
+     - noise (CI)
    * - Worst S11, 57 to 66 GHz
      - at most -7 dB
      - -15.9 dB
      - -17.9 dB
      - -13.2 dB
-     - make datasheet-runs (s11)
+     - s11 (CI)
    * - Input 1 dB compression, model
      - at least -30 dBm
      - -23.4 dBm
      - -22.4 dBm
      - -23.6 dBm
-     - make model
+     - model (CI)
    * - Input 1 dB compression, swept transistors
      - 
      - -20.8 dBm
@@ -334,7 +334,8 @@ model/params/NAME.json.
 Open items
 ----------
 
-signoff/pending lists what is not met, with its best figure: the setup slack
-of the SAR in the stock OpenROAD flow, the length of each calibration run
-(48 ns against 40 ns), the CPU time of the whole test, and the 10 kHz noise
-estimate at the crossed corner ss_1v08_85.
+signoff/pending lists what is not met, with its best figure: the planted
+model fault, which the model bench catches at tt_1v20_27 and ss_1v08_m20 but
+not at ff_1v32_85, the length of each calibration run (48 ns against
+40 ns), the CPU time of the whole test, and the 10 kHz noise estimate at the
+crossed corner ss_1v08_85.

@@ -345,6 +345,19 @@ CPU time of make test with the extracted core
    the row stays open (make_test_cpu) until the calibration is shorter or
    the 20 samples cost less in another way.
 
+Model fault not caught at the fast corner
+   The planted fault fault_circuit_model (the Gm pair's emitters on vss,
+   past Lg) moved the fitted input P1dB from -23.4 to -37.8 dBm at
+   tt_1v20_27 and from -22.4 to -35.0 dBm at ss_1v08_m20 in the CI run of
+   21 December, but at ff_1v32_85 the model bench stopped with "a soft
+   limiter misses a measured level by 0.53 dB". The bench checks that each
+   fitted tanh limiter follows the levels it was fitted to, and the front end
+   without degeneration compresses in a shape that a tanh does not follow.
+   With no value at one corner, signoff does not count the row as failed,
+   so the fault is not caught. It stands on the pending list. The fix
+   belongs in the fit, which could report the measured compression point
+   where the limiter misfits instead of stopping. It was not made.
+
 Layout
 ------
 

@@ -13,7 +13,7 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/vband.toml` inside `make test`, in the run of `.ci/run` on a fresh clone on 21 December 2026, unless its row names another run. The four core cells (quad, lo_buffer, offset_dac, comparator) are simulated from their extracted netlists with capacitance (layout below), and the rest of the channel from its schematic with estimated wire loads.
+Every figure below comes from the `signoff run signoff/vband.toml` inside `make test`, in the run of `.ci/run` on a fresh clone on 21 December 2026, unless its row names another run. Every row was met in that run. The four core cells (quad, lo_buffer, offset_dac, comparator) are simulated from their extracted netlists with capacitance (layout below), and the rest of the channel from its schematic with estimated wire loads. The model rows come from the Verilog-A model fitted at each corner in the same run.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
@@ -23,22 +23,33 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Clocks from cal_en to cal_done | at most 20 | 20 | 20 | 20 | rx |
 | Power | at most 55 mW at tt | 20.2 mW | 13.5 mW | 30.0 mW | rx |
 | LO at each quad base, 60.9 GHz fundamental | reported | 179 mV | 210 mV | 156 mV | rx |
-| DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise (ss: `signoff sim` run after the CI run, see below) |
-| DSB noise figure at 10 kHz, same estimate | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise (ss: as above) |
+| DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise |
+| DSB noise figure at 10 kHz, same estimate | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
 | DAC span | at least 80 mV | 113 mV | 102 mV | 120 mV | dac |
 | DAC error at the decision, 31 to 32 and back | at most 0.3 LSB | 0.03 LSB | 0.27 LSB | 0.03 LSB | dacstep |
 | Largest Vce of any HBT at 1.32 V | at most 1.6 V | 1.39 V | 1.38 V | 1.40 V | stress |
-| Largest quad Vbc at 1.32 V | reported | 0.57 V | 0.57 V | 0.56 V | stress |
 | Bias settling after a 100 ns ramp | at most 500 ns | 169 ns | 246 ns | 134 ns | startup |
 | Bias settling from zero current | at most 500 ns | 78 ns | 152 ns | 50 ns | startup |
 | Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.8 degrees | 83.5 degrees | 60.7 degrees | stability |
 | Residual offset, worst of 20 mismatch samples | at most 8 mV | | 2.54 mV | | cal |
 | Offset before calibration, 20 mismatch samples | reported | | 10.1 to 44.5 mV | | cal |
-| Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch (`signoff sim` runs after the CI run, see below) |
-| Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch (as above) |
+| Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch |
+| Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch |
+| Input 1 dB compression, model | at least -30 dBm | -23.4 dBm | -22.4 dBm | -23.6 dBm | model |
+| Model gain less transistor gain, magnitude | at most 1.5 dB | 0.59 dB | 0.47 dB | 0.85 dB | model |
+| Input 1 dB compression, swept transistors | reported | -20.8 dBm | above -20 dBm | -21.6 dBm | make sweep-p1db |
+| Calibration after power-up, cal_en 500 ns after the ramp | reported | 1.20 mV | 0.20 mV | 0.13 mV | make powerup |
 
-In that CI run the noise bench lost its operating point at ss_1v08_m20, and the latch bench at every corner, so those rows gave no figure there. Both benches now skip ngspice's first Newton solve (`noopiter`), with which the noise bench's operating points converge at all three corners. The latch bench then converges at tt_1v20_27 and ss_1v08_m20 with ngspice's default gmin steps, and at ff_1v32_85 only with the finer steps of the other benches, so its rows stay on the pending list. The latch figures and the noise figures at ss_1v08_m20 come from `signoff sim signoff/vband.toml` runs of the final benches after the CI run (the latch at ff_1v32_85 with the finer steps). The operating point of the extracted channel is the open problem of doc/design_notes.rst (Layout, operating point of the extracted channel), and `signoff/pending` lists what it leaves unmet.
+| Logic row | Limit | Figure | Run |
+|---|---|---|---|
+| cocotb cases failing | 0 | 0 of 20 | calbench |
+| Outputs unknown after reset | 0 | 0 | calbench |
+| Setup slack at 500 MHz, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.03 ns | flow |
+| Hold slack | at least 0 ns | 0.05 ns | flow |
+| Routing and antenna violations | 0 | 0 | flow |
+
+The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name. fault_circuit_model moves the model's P1dB to -37.8 dBm at tt_1v20_27 and -35.0 dBm at ss_1v08_m20, but the model bench stops at ff_1v32_85, where its limiter cannot follow the faulty front end, so signoff does not count it as caught and it stands on the pending list. The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model's limiter compresses about 3 dB before the swept transistors, so its P1dB is the conservative figure.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. `signoff/pending` lists every item that is not met, with its best figure.
 
@@ -51,7 +62,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 20 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 15 minutes of CPU each. In the CI run above, the sign-off of the channel took 67 minutes on 8 cores that were shared with other runs, and `make test` needs well over 200 CPU minutes (signoff/pending). `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
+`make rx` takes about 20 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 15 minutes of CPU each. The CI run above took 77 minutes on 8 cores and 485 CPU minutes of user time, most of it in `make test`, far over the 200 CPU minutes it must fit in (signoff/pending, make_test_cpu): the 20 calibration samples take about 14 CPU minutes each. `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
 
 ## Layout
 
