@@ -639,6 +639,16 @@ Large steps unsettled at the comparator's decision
    the specification gives each run of ``make cal-mc``. This is listed in
    signoff/pending.
 
+Redundant search in place of the waits
+   A search with steps of 16, 8, 4, 2, 2 and 1 codes and no waits would take
+   15 clocks, so a calibration run would fit in 38 ns. A behavioural model
+   of the SAR (Python, first-order settling of bb_p - bb_n, comparator offset
+   cancelled by the swap) gave the same worst residual as the search with
+   waits at a time constant of 0.45 ns. Its redundancy tolerates 2 codes of
+   error at each of the first four decisions, but the extracted DAC left
+   steps of 8 and 4 codes a third and a half unsettled at the decision (the
+   entry above), about 2.7 and 2.1 codes, so the search was not built.
+
 Drivers as skewed inverters
    Making each switch driver a pair of skewed inverters (the loads' gates on
    the pull-downs' inputs instead of the other drive node) lifts the turning
