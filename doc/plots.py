@@ -15,12 +15,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vband import raw  # noqa: E402
+from vband import fit, raw  # noqa: E402
 
 CORNERS = {"tt_1v20_27": "tt, 1.20 V, 27 C", "ss_1v08_m20": "ss, 1.08 V, -20 C", "ff_1v32_85": "ff, 1.32 V, 85 C"}
 STYLE = {"tt_1v20_27": "C0", "ss_1v08_m20": "C1", "ff_1v32_85": "C2"}
-# u at which the fundamental of tanh(u cos wt) is 1 dB below u, as in the model
-LIMITER_U1DB = 0.7126971
 
 
 def table(name):
@@ -99,14 +97,13 @@ for corner, runs in rows.items():
     axes.plot(*zip(*points), "o", color=STYLE[corner], label=f"transistors, {CORNERS[corner]}")
     params = ROOT / "model" / "params" / f"{corner}.json"
     if params.is_file():
-        fit = json.loads(params.read_text())
+        params = json.loads(params.read_text())
         levels = np.linspace(-50, -20, 61)
-        source = np.sqrt(2 * 50 * 10 ** ((levels - 30) / 10))
+        source = np.array([fit.amplitude(level) for level in levels])
         # the model's tanh limiter, whose fundamental is 1 dB down at the fitted P1dB
-        limit = np.sqrt(2 * 50 * 10 ** ((fit["p1db_dbm"] - 30) / 10)) / LIMITER_U1DB
-        angle = np.linspace(0, 2 * np.pi, 2001)[:-1]
-        fundamental = np.array([2 * np.mean(np.tanh(level / limit * np.cos(angle)) * np.cos(angle)) for level in source])
-        axes.plot(levels, 20 * np.log10(10 ** (fit["gain_db"] / 20) * limit * fundamental), "-", color=STYLE[corner], label=f"model, {CORNERS[corner]}")
+        limit = fit.amplitude(params["p1db_dbm"]) / fit.LIMITER_U1DB
+        fundamental = fit.limiter_fundamental(source / limit)
+        axes.plot(levels, 20 * np.log10(10 ** (params["gain_db"] / 20) * limit * fundamental), "-", color=STYLE[corner], label=f"model, {CORNERS[corner]}")
 save(fig, axes, "plot_compression.png")
 
 # Draw the output offset against DAC code

@@ -187,3 +187,8 @@ def test_publish_names_its_command_and_refuses_a_short_file(tmp_path):
     source.write_text(json.dumps({key: value for key, value in keys.items() if key != "p1db_dbm"}))
     with pytest.raises(MeasureError):
         model.publish(source, tmp_path / "out.json", "tt_1v20_27", "make model CORNER=tt_1v20_27")
+
+
+def test_sweep_without_compression_says_so():
+    with pytest.raises(fit.NoCompression):
+        fit.p1db_from_sweep([-50.0, -40.0, -30.0], [20.0, 19.9, 19.5])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, noise, raw
+from . import fit, measure, noise, raw
 from .measure import MeasureError
 
 IF_HZ = 100e6
@@ -100,7 +100,7 @@ def sweep(folder):
         raise MeasureError(f"no tone at {(lo_hz + IF_HZ) / 1e9:g} GHz in v(rf_emf)")
     return {
         "rf_ghz": (lo_hz + IF_HZ) / 1e9,
-        "input_dbm": 10 * np.log10((tone / 2) ** 2 / (2 * 50) / 1e-3),
+        "input_dbm": fit.dbm(tone / 2),
         "if_amplitude_mv": output * 1e3,
         "gain_db": measure.gain_db(output, tone / 2),
     }

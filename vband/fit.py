@@ -108,6 +108,10 @@ def cascade_1db(first, second):
     return math.exp(optimize.brentq(compression, low, high, xtol=1e-9))
 
 
+class NoCompression(MeasureError):
+    """A power sweep whose gain falls by less than 1 dB at its highest level."""
+
+
 def p1db_from_sweep(levels_dbm, gains_db):
     """Input 1 dB compression point of a power sweep, from the gain at its lowest level.
 
@@ -125,7 +129,7 @@ def p1db_from_sweep(levels_dbm, gains_db):
     compression = gains[0] - gains
     past = np.flatnonzero(compression >= 1.0)
     if not len(past):
-        raise MeasureError(f"the sweep compresses by only {compression.max():.2f} dB up to {levels[-1]:g} dBm")
+        raise NoCompression(f"the sweep compresses by only {compression.max():.2f} dB up to {levels[-1]:g} dBm")
     index = int(past[0])
     if index == 0:
         raise MeasureError("the sweep is compressed at its lowest level")
