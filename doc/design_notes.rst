@@ -220,11 +220,36 @@ Code later than the benches step it
    In the routed SAR, code and swap leave 0.81 to 0.94 ns after clk_buf at
    the slow Liberty corner (1.08 V, 125 C), while the channel benches give
    the d_cosim SAR 10 ps and its bridges 20 ps, and the dacstep bench steps
-   the code 20 to 40 ps after the clock. At the analog slow corner (-20 C)
-   the logic is faster than the Liberty's 125 C, so the benches are not
-   wrong by the whole difference, but the DAC's settling before the
-   comparator's decision at the falling edge is shorter in silicon than in
-   the benches. This was not simulated and is not mended.
+   the code 20 to 40 ps after the clock. The path of code[2] in the routed
+   SAR (make flow) is two buf_4 of the clock tree, the port flop (dfrbpq_2)
+   and an output buf_8; OpenSTA on the routed netlist with its extracted
+   wires gives 0.57 ns at the typical Liberty corner and 0.38 ns at the fast
+   one. The sarlaunch bench simulates that path on transistors with the
+   routed loads, from clk_buf to the code port: 0.83 ns at ss_1v08_m20,
+   0.51 ns at tt_1v20_27 and 0.36 ns at ff_1v32_85 (signoff sim, bench
+   sarlaunch). So in silicon the code reaches the DAC about 0.8 ns later at
+   ss_1v08_m20 than in the benches, and a decision that follows no wait
+   starts while the DAC's drivers are still switching.
+
+   The first try at simulating it set the d_cosim model's own delay to
+   770 ps. That delay also holds back the model's view of its inputs, so the
+   SAR read comp in the comparator's reset and every decision of pass A kept
+   its bit (codes 32, 48, 56, 60, 62, 63); three of five runs also stopped
+   with "timestep too small" in the quad. The callaunch bench instead puts a
+   digital buffer of the launch delay between the SAR's outputs and their
+   bridge. With 0.8 ns at ss_1v08_m20 (make cal-launch, runs/cal_launch.csv,
+   core extracted, samples 1 to 5) every calibration took 20 clocks and
+   ended between 1.4 and 3.2 mV off, against the 8 mV row; sample 4 ended
+   2.13 mV off against 1.16 mV with the benches' 10 ps, one code higher,
+   because its last two decisions saw the step before them unsettled. The
+   decisions after the waits keep nearly two clocks of settling, which is
+   why the search survives. The CI benches keep the 10 ps SAR, so their
+   figures are those of a faster logic launch. The dacstep bench reads the
+   DAC's error at the comparator's falling edge, about 1 ns after a code
+   step that it makes 20 to 40 ps after the clock; a code that arrives
+   0.8 ns after the clock leaves the DAC about 0.2 ns before that edge, so
+   the dac_settling row describes the DAC, not the routed loop. This stands
+   on the pending list (sar_launch).
 
 Channel
 -------
@@ -341,9 +366,21 @@ CPU time of make test with the extracted core
    step with the same tolerance finished sample 1 in 42 % fewer iterations
    with the offset before calibration 0.29 mV and the residual 0.42 mV away
    from the 0.45 ps run, outside the 0.2 mV that the step must hold. The
-   calibration's 20 clocks at 500 MHz with the LO running set the floor, so
-   the row stays open (make_test_cpu) until the calibration is shorter or
-   the 20 samples cost less in another way.
+   calibration's 20 clocks at 500 MHz with the LO running set the floor.
+
+   The floor was then measured. 6 ns of the rx deck at tt_1v20_27 (core
+   extracted, ngspice's rusage, idle machine) took 13,376 time points, one
+   every 0.45 ps, so the step limit and not the truncation error sets every
+   step; 41,856 Newton iterations, 3.1 a point; and 107 s of CPU, 88 s of it
+   in loading the devices, 2.1 ms an iteration. A calibration sample at
+   ss_1v08_m20 costs 17.7 CPU seconds a simulated nanosecond (851 s for
+   48 ns). Even if each run were cut to the 40 ns that the specification
+   allows, the 20 samples would take 20 x 40 x 17.7 s = 236 CPU minutes,
+   more than the 200 that the whole of make test must fit in, before rx, the
+   model and the other benches (about 150 CPU minutes more). With 20
+   transistor-level samples of the whole channel and its LO at 60.9 GHz, the
+   row is out of reach; it stays on the pending list (make_test_cpu) with
+   its best figure, 485 CPU minutes.
 
 Model fault not caught at the fast corner
    The planted fault fault_circuit_model (the Gm pair's emitters on vss,

@@ -52,6 +52,7 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/vband.toml")
     parser.add_argument("--corner", action="append", help="a corner (default: the three locked ones)")
     parser.add_argument("--at", help="signoff sim --at, e.g. tone_dbm=-50,-48")
+    parser.add_argument("--samples", type=int, help="signoff sim --samples, mismatch samples a corner")
     parser.add_argument("--output", help="CSV to write (default: runs/BENCH.csv)")
     parser.add_argument("--command", help="the make command to name in the CSV")
     parser.add_argument("--from-logs", action="store_true", help="write the table from the logs of the last runs, without simulating")
@@ -68,6 +69,8 @@ def main(argv=None):
         command = ["signoff", "sim", args.config, args.bench, "--corner", corner, "--out", out]
         if args.at:
             command += ["--at", args.at]
+        if args.samples:
+            command += ["--samples", str(args.samples)]
         if args.from_logs:
             runs.append((corner, out, None))
             continue

@@ -1,0 +1,48 @@
+Launch of a code bit by the routed SAR: clock tree, port flop and output buffer
+
+* The path and its loads are those of code[2] in the routed cal_sar (make
+* flow, build/flow: clkbuf_0_clk and clkbuf_3_4__f_clk, the port flop
+* out/code_held[2], output7), with the net capacitances that the flow's
+* extraction gives (6_final.spef, read at the typical Liberty corner).
+
+vsup vdd 0 {vdd}
+
+* Clock at 500 MHz, rising at odd ns with 50 ps edges, 100 ohm into the kit
+* buffer that rx uses, whose output clk_buf clocks the comparator and the SAR
+vclk clk_src 0 pulse(0 {vdd} 0.975n 50p 50p 0.95n 2n)
+rclk clk_src clk_drv 100
+xbufclk clk_buf clk_drv vdd 0 sg13g2_buf_4
+
+* D toggles every second clock, so the code rises after the edge at 3 ns and falls after the one at 5 ns
+vd d 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
+
+* clock tree: the clk port (18 fF), the root buffer (55 fF of wire and eight
+* leaf buffers) and the leaf buffer (31 fF of wire and seven flops)
+cclk clk_buf 0 18f
+xroot clk_root clk_buf vdd 0 sg13g2_buf_4
+croot clk_root 0 52f
+xleaf clk_leaf clk_root vdd 0 sg13g2_buf_4
+cleaf clk_leaf 0 28f
+
+* port flop and output buffer (15 fF on Q, 10 fF on the port)
+xflop q clk_leaf d vdd vdd 0 sg13g2_dfrbpq_2
+cq q 0 14f
+xout code q vdd 0 sg13g2_buf_8
+ccode code 0 10f
+
+* the code line's load in rx: the kit buffer ahead of the DAC
+xload code_dac code vdd 0 sg13g2_buf_1
+cdac code_dac 0 5f
+
+.control
+tran 1p 7n
+* from clk_buf at half supply to the code at half supply, both edges
+let half = 0.5 * v(vdd)[0]
+meas tran launch_rise trig v(clk_buf) val=$&half td=2.5n rise=1 targ v(code) val=$&half td=2.5n rise=1
+meas tran launch_fall trig v(clk_buf) val=$&half td=4.5n rise=1 targ v(code) val=$&half td=4.5n fall=1
+let launch_rise_ns = 1e9 * launch_rise
+let launch_fall_ns = 1e9 * launch_fall
+echo "launch_rise_ns = $&launch_rise_ns"
+echo "launch_fall_ns = $&launch_fall_ns"
+.endc
+.end
