@@ -100,10 +100,10 @@ for corner, runs in rows.items():
         params = json.loads(params.read_text())
         levels = np.linspace(-50, -20, 61)
         source = np.array([fit.amplitude(level) for level in levels])
-        # the model's tanh limiter, whose fundamental is 1 dB down at the fitted P1dB
-        limit = fit.amplitude(params["p1db_dbm"]) / fit.LIMITER_U1DB
-        fundamental = fit.limiter_fundamental(source / limit)
-        axes.plot(levels, 20 * np.log10(10 ** (params["gain_db"] / 20) * limit * fundamental), "-", color=STYLE[corner], label=f"model, {CORNERS[corner]}")
+        # the model's compression law, whose fundamental is 1 dB down at the fitted P1dB
+        cubic = fit.law_cubic(fit.amplitude(params["p1db_dbm_fit"]))
+        fundamental = fit.law_fundamental(source, cubic, params["compression_leak"])
+        axes.plot(levels, 20 * np.log10(10 ** (params["gain_db"] / 20) * fundamental), "-", color=STYLE[corner], label=f"model, {CORNERS[corner]}")
 save(fig, axes, "plot_compression.png")
 
 # Draw the output offset against DAC code

@@ -13,6 +13,7 @@ module vband_rx(rf, lo_p, lo_n, bb_p, bb_n, code5, code4, code3, code2, code1, c
     // fitted at a corner (model/params)
     parameter real gain_db = 20.0;
     parameter real p1db_dbm = -20.0;
+    parameter real compression_leak = 0.0 from [0:0.565];
     parameter real input_ohm = 50.0 from (0:inf);
     parameter real output_ohm = 600.0 from (0:inf);
     parameter real output_farad = 0.5e-12 from [0:inf);
@@ -34,11 +35,8 @@ module vband_rx(rf, lo_p, lo_n, bb_p, bb_n, code5, code4, code3, code2, code1, c
     parameter real logic_knee = 0.02 from (0:inf);
     parameter real latch_knee = 0.01 from (0:inf);
 
-    // u at which the fundamental of tanh(u cos wt) is 1 dB below u
-    localparam real limiter_u1db = 0.7126971;
-
     real omega, load_g, total_c, impedance, transconductance;
-    real input_1db, input_limit, emf_half, compressed, lo_switch;
+    real input_1db, cubic, input_limit, emf_half, clipped, compressed, lo_switch;
     real code, dc_volts, dc_amps, comparator_input, swapped;
 
     analog begin
@@ -53,11 +51,18 @@ module vband_rx(rf, lo_p, lo_n, bb_p, bb_n, code5, code4, code3, code2, code1, c
         I(rf, vss) <+ V(rf, vss) / input_ohm;
         I(lo_p, lo_n) <+ V(lo_p, lo_n) / lo_ohm;
 
-        // refer the input to the source's EMF/2 and compress it
+        // refer the input to the source's EMF/2
         emf_half = V(rf, vss) * (source_ohm + input_ohm) / (2 * input_ohm);
+
+        // Compress it by x - a3 x^3, whose fundamental X - 3/4 a3 X^3 is 1 dB down
+        // at the fitted P1dB, up to the limit where its slope 1 - 3 a3 x^2 has
+        // fallen to the leak, and by a straight line of slope leak beyond. A leak
+        // up to 0.565 keeps the 1 dB point within the limit.
         input_1db = sqrt(2 * source_ohm * 1e-3 * pow(10, p1db_dbm / 10));
-        input_limit = input_1db / limiter_u1db;
-        compressed = input_limit * tanh(emf_half / input_limit);
+        cubic = 4 * (1 - pow(10, -1.0 / 20)) / (3 * input_1db * input_1db);
+        input_limit = sqrt((1 - compression_leak) / (3 * cubic));
+        clipped = min(max(emf_half, -input_limit), input_limit);
+        compressed = clipped - cubic * clipped * clipped * clipped + compression_leak * (emf_half - clipped);
 
         // Mix with the LO itself rather than take an envelope, so that the model
         // runs with the transistor benches' own RF and LO sources and its gain is

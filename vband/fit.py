@@ -11,22 +11,44 @@ SOURCE_OHM = 50.0
 ONE_DB = 10 ** (-1 / 20)
 _PHASES = 2 * np.pi * (np.arange(4096) + 0.5) / 4096
 
-
-def limiter_fundamental(u):
-    """Fundamental amplitude of tanh(u cos wt), which is u for small u."""
-    u = np.atleast_1d(np.asarray(u, dtype=float))
-    return 2 * np.mean(np.tanh(np.outer(u, np.cos(_PHASES))) * np.cos(_PHASES), axis=1)
-
-
-def _ratio(u):
-    """Fundamental of the limiter over its small-signal value, 1 at u = 0."""
-    u = np.atleast_1d(np.asarray(u, dtype=float))
-    safe = np.where(u > 1e-6, u, 1.0)
-    return np.where(u > 1e-6, limiter_fundamental(safe) / safe, 1.0)
+# The compression law of every stage and of the model (model/vband_rx.va):
+#   y = x - a3 x^3              for |x| <= L, where its slope 1 - 3 a3 x^2 has fallen to the leak r,
+#   y = +-(L - a3 L^3) + r (x -+ L)   beyond, a straight line of slope r.
+# Its fundamental at an amplitude X <= L is X - 3/4 a3 X^3, which is 1 dB down at
+# X^2 = 4 (1 - 10^(-1/20)) / (3 a3) whatever the leak, as long as that X lies
+# within L. That holds for a leak up to 1 - 4 (1 - 10^(-1/20)) = 0.5650038, and
+# the fit and the model's parameter range stop at LEAK_MAX, just below it.
+LEAK_MAX = 0.565
 
 
-# u at which the limiter's fundamental is 1 dB below u (model/vband_rx.va holds the same constant)
-LIMITER_U1DB = optimize.brentq(lambda u: float(_ratio(u)[0]) - ONE_DB, 0.05, 5.0, xtol=1e-12)
+def law_limit(cubic, leak):
+    """Amplitude L at which the slope of x - cubic x^3 has fallen to the leak."""
+    return math.sqrt((1 - leak) / (3 * cubic)) if cubic > 0 else math.inf
+
+
+def compression_law(x, cubic, leak=0.0):
+    """Third-order compression x - cubic x^3, then a straight line of slope leak past its limit."""
+    x = np.asarray(x, dtype=float)
+    limit = law_limit(cubic, leak)
+    clipped = np.clip(x, -limit, limit)
+    return clipped - cubic * clipped ** 3 + leak * (x - clipped)
+
+
+def law_fundamental(amplitudes, cubic, leak=0.0):
+    """Fundamental amplitude of the law driven by X cos wt, which is X for small X."""
+    amplitudes = np.atleast_1d(np.asarray(amplitudes, dtype=float))
+    waves = compression_law(np.outer(amplitudes, np.cos(_PHASES)), cubic, leak)
+    return 2 * np.mean(waves * np.cos(_PHASES), axis=1)
+
+
+def law_input_1db(cubic):
+    """Input amplitude of the law's 1 dB compression point, from its third-order term alone."""
+    return math.sqrt(4 * (1 - ONE_DB) / (3 * cubic)) if cubic > 0 else math.inf
+
+
+def law_cubic(input_1db):
+    """Third-order term a3 of the law whose 1 dB compression point lies at this input amplitude."""
+    return 4 * (1 - ONE_DB) / (3 * input_1db ** 2)
 
 
 def dbm(amplitude, ohm=SOURCE_OHM):
@@ -55,13 +77,16 @@ def _checked(inputs, outputs, least=2):
     return inputs, outputs
 
 
-def fit_limiter(inputs, outputs, tolerance_db=0.3, depth_db=3.0):
-    """Small-signal gain and limit L of a soft limiter g L tanh(x / L) through measured fundamentals.
+def fit_limiter(inputs, outputs, tolerance_db=0.3, depth_db=3.0, leak=True):
+    """Small-signal gain, third-order term and leak of the compression law through measured fundamentals.
 
     Only the levels up to the first one compressed by depth_db against the
     lowest are fitted, because the 1 dB point lies among them and deeper levels
-    follow other mechanisms. Returns gain, limit (inf when the levels show no
-    compression) and the input amplitude of its 1 dB compression point.
+    follow other mechanisms. The leak is fitted when leak is true and at least
+    four levels remain, so that one level is left to check three constants;
+    otherwise it is 0. Returns gain, cubic and leak of g y(x), the limit L and the
+    input amplitude of the 1 dB compression point (both inf when the levels
+    show no compression).
     """
     inputs, outputs = _checked(inputs, outputs)
     compression = 20 * np.log10((outputs[0] / inputs[0]) / (outputs / inputs))
@@ -70,32 +95,40 @@ def fit_limiter(inputs, outputs, tolerance_db=0.3, depth_db=3.0):
         inputs, outputs = _checked(inputs[:deep[0] + 1], outputs[:deep[0] + 1])
     scale = inputs[-1]
     measured = np.log(outputs / inputs)
+    levels = inputs / scale
+    with_leak = leak and len(inputs) >= 4
 
-    # fit log gain and 1/L^2, which stays at 0 for a curve with no compression
+    # fit log gain, a3 in units of the highest level, which stays at 0 for a curve with no compression, and the leak
     def residual(point):
-        log_gain, curvature = point
-        return log_gain + np.log(_ratio(inputs * math.sqrt(curvature) / scale)) - measured
+        log_gain, curvature, slope = point if with_leak else (*point, 0.0)
+        return log_gain + np.log(law_fundamental(levels, curvature, slope) / levels) - measured
 
-    start = [measured[0], 0.1]
-    solution = optimize.least_squares(residual, start, bounds=([-np.inf, 0.0], [np.inf, 1e4]))
-    log_gain, curvature = solution.x
+    solution = None
+    for start_leak in ((0.05, 0.3) if with_leak else (None,)):
+        start = [measured[0], 0.1] + ([start_leak] if with_leak else [])
+        low = [-np.inf, 0.0] + ([0.0] if with_leak else [])
+        high = [np.inf, 1e4] + ([LEAK_MAX] if with_leak else [])
+        trial = optimize.least_squares(residual, start, bounds=(low, high))
+        if solution is None or trial.cost < solution.cost:
+            solution = trial
+    log_gain, curvature, slope = solution.x if with_leak else (*solution.x, 0.0)
     error_db = float(np.max(np.abs(residual(solution.x)))) * 20 / math.log(10)
     if error_db > tolerance_db:
-        raise MeasureError(f"a soft limiter misses a measured level by {error_db:.2f} dB")
-    limit = scale / math.sqrt(curvature) if curvature > 0 else math.inf
-    return {"gain": math.exp(log_gain), "limit": limit, "input_1db": LIMITER_U1DB * limit, "error_db": error_db}
+        raise MeasureError(f"the compression law misses a measured level by {error_db:.2f} dB")
+    # a leak at its lower bound reads as none
+    cubic, slope = curvature / scale ** 2, float(slope) if slope > 1e-9 else 0.0
+    return {"gain": math.exp(log_gain), "cubic": cubic, "leak": slope, "limit": law_limit(cubic, slope),
+            "input_1db": law_input_1db(cubic), "error_db": error_db}
 
 
 def limiter_output(stage, x):
-    """Fundamental out of a fitted limiter for an input amplitude x."""
-    if math.isinf(stage["limit"]):
-        return stage["gain"] * x
-    return stage["gain"] * stage["limit"] * float(limiter_fundamental(x / stage["limit"])[0])
+    """Fundamental out of a fitted stage for an input amplitude x."""
+    return stage["gain"] * float(law_fundamental(x, stage["cubic"], stage["leak"])[0])
 
 
 def cascade_1db(first, second):
-    """Input amplitude at which two limiters in cascade, fundamental into fundamental, compress by 1 dB."""
-    if math.isinf(first["limit"]) and math.isinf(second["limit"]):
+    """Input amplitude at which two stages in cascade, fundamental into fundamental, compress by 1 dB."""
+    if math.isinf(first["input_1db"]) and math.isinf(second["input_1db"]):
         raise MeasureError("neither stage compresses over its levels, so the cascade has no 1 dB point")
     small = first["gain"] * second["gain"]
 
@@ -103,9 +136,39 @@ def cascade_1db(first, second):
         x = math.exp(log_x)
         return limiter_output(second, limiter_output(first, x)) / (small * x) - ONE_DB
 
-    limits = [stage["limit"] / stage_gain for stage, stage_gain in ((first, 1.0), (second, first["gain"])) if math.isfinite(stage["limit"])]
-    low, high = math.log(min(limits) * 1e-3), math.log(max(limits) * 10)
+    # each stage compresses by 1 dB or more at ten times its own 1 dB point referred to the input
+    points = [stage["input_1db"] / stage_gain for stage, stage_gain in ((first, 1.0), (second, first["gain"]))
+              if math.isfinite(stage["input_1db"])]
+    low, high = math.log(min(points) * 1e-3), math.log(max(points) * 10)
     return math.exp(optimize.brentq(compression, low, high, xtol=1e-9))
+
+
+def reduce_cascade(first, second, tolerance_db=0.3, depth_db=3.0, step_db=1.0):
+    """One law for two stages in cascade: their gain, the third-order term of their 1 dB point, and a fitted leak.
+
+    The leak is fitted to the cascade's fundamentals in step_db steps from 30 dB
+    below its 1 dB point up to the first step compressed by depth_db, and the one
+    law must follow them within tolerance_db as each stage follows its measured
+    levels.
+    """
+    point = cascade_1db(first, second)
+    gain = first["gain"] * second["gain"]
+    cubic = law_cubic(point)
+    inputs = point * 10 ** (np.arange(-30.0, 20.0, step_db) / 20)
+    outputs = np.array([limiter_output(second, limiter_output(first, x)) for x in inputs])
+    compression = 20 * np.log10(gain * inputs / outputs)
+    last = int(np.flatnonzero(compression >= depth_db)[0])
+    inputs, measured = inputs[:last + 1], np.log(outputs[:last + 1] / (gain * inputs[:last + 1]))
+
+    def residual(trial):
+        return np.log(law_fundamental(inputs, cubic, trial[0]) / inputs) - measured
+
+    solution = optimize.least_squares(residual, [0.1], bounds=([0.0], [LEAK_MAX]))
+    error_db = float(np.max(np.abs(residual(solution.x)))) * 20 / math.log(10)
+    if error_db > tolerance_db:
+        raise MeasureError(f"one compression law misses the cascade of the two stages by {error_db:.2f} dB")
+    leak = float(solution.x[0])
+    return {"gain": gain, "cubic": cubic, "leak": leak, "limit": law_limit(cubic, leak), "input_1db": point, "error_db": error_db}
 
 
 class NoCompression(MeasureError):

@@ -25,7 +25,7 @@ SWITCHING_RF_HZ = LO_HZ * 245 / 244
 SETTLE = 1e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(5, -1, -1)]
 # parameters of model/vband_rx.va, from the figures of the same name
-MODEL_PARAMETERS = ["gain_db", "p1db_dbm", "input_ohm", "output_ohm", "output_farad", "load_drop_v",
+MODEL_PARAMETERS = ["gain_db", "p1db_dbm", "compression_leak", "input_ohm", "output_ohm", "output_farad", "load_drop_v",
                     "offset_mv", "dac_step_mv", "comparator_offset_mv", "comparator_gain"]
 
 
@@ -61,7 +61,8 @@ def frontend(folder):
         "s11_61ghz_db": 20 * math.log10(abs(reflection)),
         "frontend_ms": stage["gain"] * 1e3,
         "frontend_ac_ms": abs(complex(ac["emitter_i"][0])) / 0.5 * 1e3,
-        "frontend_p1db_dbm": fit.dbm(stage["input_1db"]) if math.isfinite(stage["limit"]) else math.inf,
+        "frontend_p1db_dbm": fit.dbm(stage["input_1db"]) if math.isfinite(stage["input_1db"]) else math.inf,
+        "frontend_leak": stage["leak"],
         "frontend_fit_error_db": stage["error_db"],
     }
     return stage, figures
@@ -89,7 +90,8 @@ def switching(folder):
         current, = measure.tones(t, emitter, [SWITCHING_RF_HZ], start, start + period)
         currents.append(current)
         outputs.append(output / impedance)
-    stage = fit.fit_limiter(currents, outputs)
+    # two levels fit the gain and the third-order term, and leave no level to check a leak
+    stage = fit.fit_limiter(currents, outputs, leak=False)
     figures = {
         "output_ohm": ohm,
         "output_farad": farad,
@@ -196,11 +198,14 @@ def run(root, folder, header, netlist):
     figures.update(dac(folder))
     figures.update(comparator(folder))
 
-    # fit the conversion gain at 100 MHz and the compression of the cascade
+    # fit the conversion gain at 100 MHz, and one compression law to the cascade
     impedance = fit.network_impedance(IF_HZ, figures["output_ohm"], figures["output_farad"])
     figures["gain_db_fit"] = 20 * math.log10(front["gain"] * core["gain"] * impedance)
-    figures["p1db_dbm_fit"] = fit.dbm(fit.cascade_1db(front, core))
-    print(f"model: fitted {figures['gain_db_fit']:.2f} dB and {figures['p1db_dbm_fit']:.2f} dBm")
+    law = fit.reduce_cascade(front, core)
+    figures["p1db_dbm_fit"] = fit.dbm(law["input_1db"])
+    figures["compression_leak"] = law["leak"]
+    figures["compression_fit_error_db"] = law["error_db"]
+    print(f"model: fitted {figures['gain_db_fit']:.2f} dB, {figures['p1db_dbm_fit']:.2f} dBm and a leak of {law['leak']:.3f}")
 
     # whole channel on transistors
     simulate(write_deck(folder, root, "channel.sp", header, netlist), "model")
