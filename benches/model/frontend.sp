@@ -38,9 +38,11 @@ settype notype input_v source_v emitter_i
 write frontend_ac.raw input_v source_v emitter_i
 destroy all
 
-* convert one level a run, EMF/2 at -40, -32, -26, -22, -18 and -14 dBm
+* Convert one level a run, EMF/2 at -50 dBm, well inside the linear region of
+* any front end, then every 5 dB from -40 to -15 dBm, so that levels lie within
+* 5 dB on either side of a 1 dB point anywhere from -40 to -15 dBm.
 save v(rf_emf) i(vsense_ep) i(vsense_en)
-foreach level 6.325m 15.89m 31.70m 50.24m 79.62m 126.2m
+foreach level 2.000m 6.325m 11.25m 20.00m 35.57m 63.25m 112.5m
   alterparam rf_emf = $level
   reset
   tran 0.45p 1n 0 0.45p
