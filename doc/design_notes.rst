@@ -347,16 +347,85 @@ CPU time of make test with the extracted core
 
 Model fault not caught at the fast corner
    The planted fault fault_circuit_model (the Gm pair's emitters on vss,
-   past Lg) moved the fitted input P1dB from -23.4 to -37.8 dBm at
+   past Lg) moved the model's input P1dB from -23.4 to -37.8 dBm at
    tt_1v20_27 and from -22.4 to -35.0 dBm at ss_1v08_m20 in the CI run of
    21 December, but at ff_1v32_85 the model bench stopped with "a soft
-   limiter misses a measured level by 0.53 dB". The bench checks that each
-   fitted tanh limiter follows the levels it was fitted to, and the front end
-   without degeneration compresses in a shape that a tanh does not follow.
-   With no value at one corner, signoff does not count the row as failed,
-   so the fault is not caught. It stands on the pending list. The fix
-   belongs in the fit, which could report the measured compression point
-   where the limiter misfits instead of stopping. It was not made.
+   limiter misses a measured level by 0.53 dB". With no value at one corner,
+   signoff did not count the fault as caught, and it went on the pending
+   list.
+
+   Read level by level (frontend.raw of the model bench with the fault,
+   ff_1v32_85, schematic), the front end's transconductance into the quad
+   emitters was already 0.6 dB below its small-signal 333 mS (AC at 61 GHz) at
+   -40 dBm, the lowest level, 3.2 dB below at -32 dBm and 6.0 dB below at
+   -26 dBm, the first level past 3 dB and so the last one fitted. No level held
+   the small-signal gain, and a tanh could not pass through three levels that
+   spanned the whole knee. The front-end deck run alone at 2 dB steps from -56
+   to -10 dBm, sound and faulty at the three corners, showed no gain expansion
+   at any level. The faulty front end is 1 dB down at -37.0 dBm (ff_1v32_85),
+   -35.0 dBm (tt_1v20_27) and -32.5 dBm (ss_1v08_m20). Past its knee its
+   current keeps rising at a fraction of its small-signal slope, where a tanh
+   levels off, as a differential current does once one side is cut off at the
+   quad's DC current. The sound front end is 1 dB down near -19 dBm at every
+   corner, with a sharper knee than a tanh, and its compression stops growing
+   near 3.3 dB above -14 dBm.
+
+   Two changes make the model follow this. The front-end deck now converts
+   EMF/2 at -50 dBm, 0.04 dB from the small-signal gain even with the fault
+   at ff_1v32_85, then every 5 dB from -40 to -15 dBm, so that a 1 dB point
+   anywhere from -40 to -15 dBm has levels within 5 dB on either side. That
+   is one level more: the front-end run took 23.3 s of CPU at ff_1v32_85,
+   against 23.6 s before. And every stage and the model now compress by
+   x - a3 x^3 up to the limit where its slope has fallen to a leak r, and
+   follow a straight line of slope r beyond (vband/fit.py, model/vband_rx.va).
+   Its fundamental is 1 dB down at X^2 = 4 (1 - 10^(-1/20)) / (3 a3) for any
+   leak up to 0.565, so the model keeps p1db_dbm as its parameter and gains
+   compression_leak. The front end's leak is fitted when at least four
+   levels are fitted, so that one level is left over to check it; the
+   switching core's two levels fit none. One law for the cascade keeps the
+   cascade's 1 dB point and fits its leak to the cascade's fundamentals up to
+   3 dB of compression. Each fit must still follow every level it fits
+   within 0.3 dB, up to the first level 3 dB down.
+
+   The model bench (signoff sim signoff/vband.toml model, schematic) then
+   gives:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Figure
+        - tt_1v20_27
+        - ss_1v08_m20
+        - ff_1v32_85
+      * - model P1dB, sound
+        - -22.8 dBm
+        - -21.8 dBm
+        - -23.2 dBm
+      * - model gain less transistors, sound
+        - -0.66 dB
+        - -0.52 dB
+        - -0.92 dB
+      * - front-end fit error, sound
+        - 0.04 dB
+        - 0.02 dB
+        - 0.06 dB
+      * - model P1dB, with the fault
+        - -38.0 dBm
+        - -34.6 dBm
+        - -39.7 dBm
+      * - front-end fit error, with the fault
+        - 0.02 dB
+        - 0.04 dB
+        - 0.03 dB
+
+   The fault now gives a P1dB below -30 dBm at every corner. The sound
+   model's P1dB moved about 0.5 dB towards the transistors' power sweep
+   (-20.8 dBm at tt_1v20_27, -21.6 dBm at ff_1v32_85; runs/sweep_p1db.csv)
+   and stays 1.6 to 2.0 dB below it. Most of the cascade's compression comes
+   from the switching core, whose two levels (15 uA and about 1 mA into the
+   quad emitters; 0.55 to 0.76 dB down at the upper one) fit its third-order
+   term with no level left to check it. That difference is open.
 
 Layout
 ------
