@@ -133,10 +133,10 @@ README's results, and the make targets are recorded runs under runs/.
      - s11 (CI)
    * - Input 1 dB compression, model
      - at least -30 dBm
-     - -23.4 dBm
-     - -22.4 dBm
-     - -23.6 dBm
-     - model (CI)
+     - -22.8 dBm
+     - -21.8 dBm
+     - -23.2 dBm
+     - model (make model)
    * - Input 1 dB compression, swept transistors
      - 
      - -20.8 dBm
@@ -209,6 +209,17 @@ The comparator evaluates while clk is low and holds its decision for the
 SAR's next rising edge. Take the SAR's clock from rx's buffered clock
 (clk_buf), because the comparator is clocked by the same edge.
 
+The code must reach the DAC early in the clock, because a decision that
+follows no wait is taken at the next falling edge. The routed cal_sar (make
+flow) launches its code 0.83, 0.51 and 0.36 ns after clk_buf at
+ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch bench: its clock tree,
+port flop and output buffer on transistors with the routed loads). With
+that launch at ss_1v08_m20, mismatch samples 1 to 5 calibrate in 20 clocks
+and end 1.4 to 3.2 mV off (make cal-launch, runs/cal_launch.csv, core
+extracted). The CI figures above come from benches that give the SAR 30 ps
+from clk_buf to its code. Keep the code and swap wires from the SAR to rx
+short, with no logic between them.
+
 Typical curves
 --------------
 
@@ -235,7 +246,7 @@ under runs/, which ``make datasheet-runs``, ``make sweep-p1db`` and
 
    Output at 100 MHz IF against input power, code 32: swept transistors
    (make sweep-p1db) and the Verilog-A model fitted at each corner (make
-   model). The model's limiter compresses about 3 dB earlier than the swept
+   model). The model compresses 1.6 to 2.0 dB earlier than the swept
    transistors, so its P1dB is the conservative one. At ss_1v08_m20 the
    swept gain falls by 0.99 dB at -20 dBm, so the transistors' P1dB lies
    above the sweep.
@@ -295,8 +306,10 @@ Model
 
 model/vband_rx.va is a Verilog-A model of the channel for system
 simulation, compiled with OpenVAF. It has the channel's pins and models the
-input match, the conversion gain with a tanh limiter fitted to the input
-1 dB compression point, the output offset at code 32, the DAC's step from
+input match, the conversion gain with third-order compression (x - a3 x^3,
+with a3 set by the fitted input 1 dB compression point, continued past its
+knee by a straight line of the fitted slope compression_leak), the output
+offset at code 32, the DAC's step from
 the code, the comparator's offset and gain with the swap, and the output's
 resistance and capacitance. ``make model CORNER=NAME`` fits it from short
 block runs at that corner and writes the parameters to
@@ -311,17 +324,21 @@ model/params/NAME.json.
      - ss_1v08_m20
      - ff_1v32_85
    * - gain_db
-     - 20.20 dB
-     - 18.69 dB
-     - 20.88 dB
+     - 20.13 dB
+     - 18.64 dB
+     - 20.81 dB
    * - gain less transistors
-     - -0.59 dB
-     - -0.47 dB
-     - -0.85 dB
+     - -0.66 dB
+     - -0.52 dB
+     - -0.92 dB
    * - p1db_dbm
-     - -23.4 dBm
-     - -22.4 dBm
-     - -23.6 dBm
+     - -22.8 dBm
+     - -21.8 dBm
+     - -23.2 dBm
+   * - compression_leak
+     - 0.323
+     - 0.338
+     - 0.318
    * - offset_mv
      - 35.7 mV
      - 29.5 mV
@@ -334,8 +351,7 @@ model/params/NAME.json.
 Open items
 ----------
 
-signoff/pending lists what is not met, with its best figure: the planted
-model fault, which the model bench catches at tt_1v20_27 and ss_1v08_m20 but
-not at ff_1v32_85, the length of each calibration run (48 ns against
-40 ns), the CPU time of the whole test, and the 10 kHz noise estimate at the
-crossed corner ss_1v08_85.
+signoff/pending lists what is not met, with its best figure: the length of
+each calibration run (48 ns against 40 ns), the CPU time of the whole test,
+the SAR's launch delay, which the CI benches leave out, and the 10 kHz noise
+estimate at the crossed corner ss_1v08_85.

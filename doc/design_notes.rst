@@ -424,7 +424,7 @@ Model fault not caught at the fast corner
    3 dB of compression. Each fit must still follow every level it fits
    within 0.3 dB, up to the first level 3 dB down.
 
-   The model bench (signoff sim signoff/vband.toml model, schematic) then
+   The model bench (signoff sim signoff/vband.toml model, core extracted) then
    gives:
 
    .. list-table::

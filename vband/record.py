@@ -94,9 +94,18 @@ def main(argv=None):
             if not line.startswith(f"{args.bench} {corner}"):
                 continue
             label, values, reason = parse_line(line)
+            found = True
+            if args.samples and label.endswith(" mismatch"):
+                # signoff sim sums up the samples in one line of ranges: read each sample's own logs
+                for sample in range(1, args.samples + 1):
+                    name = label[:-len("mismatch")] + f"sample {sample}"
+                    values = printed(run_folder(out, args.bench, name))
+                    reason = "" if values else "no figures in the sample's logs"
+                    rows.append({"run": name, "status": "FAIL" if reason else "ok", "reason": reason, **values})
+                    failed += bool(reason)
+                continue
             if values and not reason:
                 values.update(printed(run_folder(out, args.bench, label)))
-            found = True
             rows.append({"run": label, "status": "ok" if values and not reason else "FAIL", "reason": reason, **values})
             failed += bool(reason or not values)
         if not found:

@@ -36,8 +36,8 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Offset before calibration, 20 mismatch samples | reported | | 10.1 to 44.5 mV | | cal |
 | Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch |
 | Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch |
-| Input 1 dB compression, model | at least -30 dBm | -23.4 dBm | -22.4 dBm | -23.6 dBm | model |
-| Model gain less transistor gain, magnitude | at most 1.5 dB | 0.59 dB | 0.47 dB | 0.85 dB | model |
+| Input 1 dB compression, model | at least -30 dBm | -22.8 dBm | -21.8 dBm | -23.2 dBm | model (make model) |
+| Model gain less transistor gain, magnitude | at most 1.5 dB | 0.66 dB | 0.52 dB | 0.92 dB | model (make model) |
 | Input 1 dB compression, swept transistors | reported | -20.8 dBm | above -20 dBm | -21.6 dBm | make sweep-p1db |
 | Calibration after power-up, cal_en 500 ns after the ramp | reported | 1.20 mV | 0.20 mV | 0.13 mV | make powerup |
 
@@ -49,7 +49,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Hold slack | at least 0 ns | 0.05 ns | flow |
 | Routing and antenna violations | 0 | 0 | flow |
 
-The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name. fault_circuit_model moves the model's P1dB to -37.8 dBm at tt_1v20_27 and -35.0 dBm at ss_1v08_m20, but the model bench stops at ff_1v32_85, where its limiter cannot follow the faulty front end, so signoff does not count it as caught and it stands on the pending list. The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model's limiter compresses about 3 dB before the swept transistors, so its P1dB is the conservative figure.
+The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name. fault_circuit_model (the Gm pair's emitters on vss, past its degeneration) moves the model's P1dB to -38.0, -34.6 and -39.7 dBm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85 (model bench on a patched copy, by hand; the model rows above come from `make model` at each corner, model/params). The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model compresses 1.6 to 2.0 dB before the swept transistors, so its P1dB is the conservative figure.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. `signoff/pending` lists every item that is not met, with its best figure.
 
@@ -81,7 +81,7 @@ The four cells of the core are drawn, each by one Magic Tcl script in `layout/` 
 
 ## Model and logic
 
-The channel has a Verilog-A model, `model/vband_rx.va`, compiled with OpenVAF. It models the input match, the conversion gain with a tanh limiter fitted to the input 1 dB compression point, the output offset at code 32, the DAC's step from the code, the comparator's offset and gain with the swap, and the output's resistance and capacitance. At each corner the model bench fits it from short block runs (the front end into the quad at balanced bias, the switching core at two RF levels, the DAC's operating points and the comparator's offset, gain and noise) and compares the compiled model with a 12 ns transistor run of the whole channel at code 32. `make model CORNER=tt_1v20_27` runs the bench (about 5 CPU minutes) and writes the fitted parameters to `model/params/CORNER.json`.
+The channel has a Verilog-A model, `model/vband_rx.va`, compiled with OpenVAF. It models the input match, the conversion gain with third-order compression (x - a3 x^3, a3 from the fitted input 1 dB compression point, continued past the knee by a fitted leak slope), the output offset at code 32, the DAC's step from the code, the comparator's offset and gain with the swap, and the output's resistance and capacitance. At each corner the model bench fits it from short block runs (the front end into the quad at balanced bias, the switching core at two RF levels, the DAC's operating points and the comparator's offset, gain and noise) and compares the compiled model with a 12 ns transistor run of the whole channel at code 32. `make model CORNER=tt_1v20_27` runs the bench (about 5 CPU minutes) and writes the fitted parameters to `model/params/CORNER.json`.
 
 The calibration logic has a self-checking cocotb bench in Icarus (`make calbench`, or `python3 -m vband.calbench`). It drives cal_sar with comparator decisions drawn from the fitted offset, gain, noise and DAC step of `model/params/tt_1v20_27.json`, and compares every clock of each search with a Python reference of the search. It also checks that the final code nulls the offset within one LSB plus noise, or saturates at 0 or 63 beyond the DAC's span. Its 20 cases cover the review cases R1, R5, R8 and S1 (doc/design_review.rst), a reset test that fails on any unknown output, and the 20 clocks from enable to cal_done. It prints `failures` and `unknown_outputs`.
 
@@ -94,6 +94,7 @@ Runs longer than CI are make targets that record their figures, failures too, in
 | Target | Table | What it runs |
 |---|---|---|
 | `make powerup` | runs/powerup.csv | supply ramped from 0 V in 100 ns, cal_en 500 ns after the ramp, calibration and the offset after it, at the three corners (review case S2) |
+| `make cal-launch` | runs/cal_launch.csv | calibration alone at ss_1v08_m20 on mismatch samples 1 to 5 with the routed SAR's launch delay, 0.8 ns more than the CI benches give it (design notes, code later than the benches step it) |
 | `make sweep-p1db` | runs/sweep_p1db.csv | the channel at code 32 from -50 to -20 dBm in 2 dB steps at the three corners, and the P1dB of each corner |
 | `make datasheet-runs` | runs/s11.csv, runs/noise.csv, runs/dactransfer.csv, runs/gain_band.csv | S11 and the noise estimate over IF at the three corners, the output offset at every DAC code, and the gain from 57 to 66 GHz at tt_1v20_27 |
 
