@@ -456,7 +456,10 @@ Model fault not caught at the fast corner
         - 0.04 dB
         - 0.03 dB
 
-   The fault now gives a P1dB below -30 dBm at every corner. The sound
+   The fault now gives a P1dB below -30 dBm at every corner, and signoff's
+   faults check, run alone (signoff run signoff/vband.toml --only faults,
+   stopped once the patched copy had run), failed input_p1db on the patched
+   copy at all three corners, from -39.7 to -34.6 dBm. The sound
    model's P1dB moved about 0.5 dB towards the transistors' power sweep
    (-20.8 dBm at tt_1v20_27, -21.6 dBm at ff_1v32_85; runs/sweep_p1db.csv)
    and stays 1.6 to 2.0 dB below it. Most of the cascade's compression comes
