@@ -3,9 +3,9 @@ Calibration alone, with the routed SAR's launch delay on its outputs
 * As benches/cal.sp, but the SAR's code, swap and cal_done leave a further
 * {launch} after the clock. benches/sar.inc gives the SAR 30 ps from clk_buf
 * to its outputs, while the routed SAR takes its clock tree, port flop and
-* output buffer (sarlaunch bench: 0.83 ns at ss_1v08_m20, 0.51 ns at
-* tt_1v20_27, 0.36 ns at ff_1v32_85). launch is the difference, 0.8 ns at
-* ss_1v08_m20 (make cal-launch). Outside CI.
+* output buffer (sarlaunch bench: 0.79 ns at ss_1v08_m20, 0.49 ns at
+* tt_1v20_27, 0.35 ns at ff_1v32_85). launch is that less the 30 ps, rounded
+* up to 0.8 ns at ss_1v08_m20 (make cal-launch). Outside CI.
 
 * no tone
 .param tone_emf=0 tone_start=48n

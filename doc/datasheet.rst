@@ -211,7 +211,7 @@ SAR's next rising edge. Take the SAR's clock from rx's buffered clock
 
 The code must reach the DAC early in the clock, because a decision that
 follows no wait is taken at the next falling edge. The routed cal_sar (make
-flow) launches its code 0.83, 0.51 and 0.36 ns after clk_buf at
+flow) launches its code 0.79, 0.49 and 0.35 ns after clk_buf at
 ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch bench: its clock tree,
 port flop and output buffer on transistors with the routed loads). With
 that launch at ss_1v08_m20, mismatch samples 1 to 5 calibrate in 20 clocks

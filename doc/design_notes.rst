@@ -225,9 +225,11 @@ Code later than the benches step it
    and an output buf_8; OpenSTA on the routed netlist with its extracted
    wires gives 0.57 ns at the typical Liberty corner and 0.38 ns at the fast
    one. The sarlaunch bench simulates that path on transistors with the
-   routed loads, from clk_buf to the code port: 0.83 ns at ss_1v08_m20,
-   0.51 ns at tt_1v20_27 and 0.36 ns at ff_1v32_85 (signoff sim, bench
-   sarlaunch). So in silicon the code reaches the DAC about 0.8 ns later at
+   routed loads, from clk_buf to the code port: 0.79 ns at ss_1v08_m20,
+   0.49 ns at tt_1v20_27 and 0.35 ns at ff_1v32_85 (signoff sim, bench
+   sarlaunch). Its first version counted the inputs of the buffers and the
+   flop that it places in the net capacitances as well, 8 fF too much on the
+   flop's output, and gave 0.83, 0.51 and 0.36 ns. So in silicon the code reaches the DAC about 0.8 ns later at
    ss_1v08_m20 than in the benches, and a decision that follows no wait
    starts while the DAC's drivers are still switching.
 

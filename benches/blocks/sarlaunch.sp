@@ -16,17 +16,20 @@ xbufclk clk_buf clk_drv vdd 0 sg13g2_buf_4
 * D toggles every second clock, so the code rises after the edge at 3 ns and falls after the one at 5 ns
 vd d 0 pulse(0 {vdd} 1.5n 50p 50p 1.95n 4n)
 
-* clock tree: the clk port (18 fF), the root buffer (55 fF of wire and eight
-* leaf buffers) and the leaf buffer (31 fF of wire and seven flops)
-cclk clk_buf 0 18f
+* Net capacitances less the input of the one device that the deck places on
+* each: the clk port (18.5 fF with the root buffer's input), the root buffer's
+* output (55 fF with eight leaf buffers) and the leaf buffer's output (31 fF
+* with seven flops)
+cclk clk_buf 0 15f
 xroot clk_root clk_buf vdd 0 sg13g2_buf_4
 croot clk_root 0 52f
 xleaf clk_leaf clk_root vdd 0 sg13g2_buf_4
 cleaf clk_leaf 0 28f
 
-* port flop and output buffer (15 fF on Q, 10 fF on the port)
+* port flop and output buffer: Q carries 15 fF with the output buffer's
+* 9 fF input, the port 10 fF of wire and the flow's 5 fF load
 xflop q clk_leaf d vdd vdd 0 sg13g2_dfrbpq_2
-cq q 0 14f
+cq q 0 6f
 xout code q vdd 0 sg13g2_buf_8
 ccode code 0 10f
 
