@@ -23,7 +23,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSED))
 CROSSED_BENCHES ?= frontend switching latch sarloop dac stress startup stability
 CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(CROSSINGS:%=crossed-$(bench)-%))
 
-.PHONY: all netlists cosim osdi layouts layout-plots rx cal-mc cal-launch calbench flow test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db powerup datasheet-runs plots clean
+.PHONY: all netlists cosim osdi layouts layout-plots rx cal-mc calbench flow test crossed $(CROSSED_RUNS) core-lvs core-pex model sweep-p1db powerup datasheet-runs plots clean
 
 all: netlists cosim osdi core-pex
 
@@ -113,10 +113,6 @@ $(CROSSED_RUNS): all
 # record calibration after a supply ramp at the three corners (outside CI)
 powerup: all
 	$(PYTHON) -m vband.record powerup --command "make powerup"
-
-# record calibration at ss_1v08_m20 with the routed SAR's launch delay on five mismatch samples (outside CI)
-cal-launch: all
-	$(PYTHON) -m vband.record callaunch --corner ss_1v08_m20 --samples 5 --at launch=0.8n --output runs/cal_launch.csv --command "make cal-launch"
 
 # record the channel's output against input power at the three corners (outside CI)
 SWEEP_DBM := -50,-48,-46,-44,-42,-40,-38,-36,-34,-32,-30,-28,-26,-24,-22,-20

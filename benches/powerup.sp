@@ -40,18 +40,9 @@ xrx rf_in lo_p lo_n bb_p bb_n clk clk_buf code5 code4 code3 code2 code1 code0 sw
 * Release reset once the supply is up and raise cal_en 500 ns after the end
 * of the ramp, as the interface asks. Lower it one clock after cal_done.
 vrst rst_n 0 pwl(0 0 150n 0 150.05n {vdd})
-ven cal_en 0 pwl(0 0 600n 0 600.05n {vdd} 640n {vdd} 640.05n 0)
+ven cal_en 0 pwl(0 0 600n 0 600.05n {vdd} 641n {vdd} 641.05n 0)
 
-* SAR and its bridges, as in the channel benches
-abridge [clk_buf rst_n cal_en comp] [dclk drst den dcomp] to_logic
-asar [dclk drst den dcomp] [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] sar
-aout [dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dswap ddone] [code5 code4 code3 code2 code1 code0 swap cal_done] to_analog
-.model sar d_cosim simulation="$ROOT/build/cosim/cal_sar.so" delay=10p
-.model to_logic adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p
-rdone cal_done 0 1meg
-xsarclk clk_buf 0 cparasitic C=3f
-xsarcomp comp 0 cparasitic C=3f
+.include sar.inc
 
 * sparse solver and charge and voltage tolerances for the long transient
 .options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10

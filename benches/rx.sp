@@ -1,9 +1,16 @@
 Whole channel: calibration, then conversion of a 61 GHz tone
 
-* -50 dBm tone from 48 ns
-.param tone_emf=2m tone_start=48n
+* -50 dBm tone from 50 ns
+.param tone_emf=2m tone_start=50n
 .include sources.inc
 .include sar.inc
+
+* Release reset at 1 ns and raise cal_en at 4 ns, as soon as the LO and its
+* self-mixing offset have settled for the 2 ns reading before calibration.
+* The bias is settled from the operating point. Lower cal_en one clock after
+* cal_done (43.8 ns at ss_1v08_m20).
+vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
+ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
 
 * sparse solver and charge and voltage tolerances for the long transient
 .options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
@@ -15,7 +22,7 @@ save v(vdd) i(vsupply) v(xrx.lop) v(xrx.lon) v(rf_emf) v(clk) v(cal_en) v(cal_do
 * voltage tolerances above, the figures stay within 0.04 dB and 0.03 mV of the
 * 0.4 ps runs at 1.6 times less CPU (design notes, transient step).
 set xtrtol=3
-tran 0.45p 70n 0 0.45p
+tran 0.45p 72n 0 0.45p
 * a plain copy keeps its voltage type, so the raw file names it v(lo_base_p)
 let lo_base_p = v(xrx.lop)
 let lo_base_n = v(xrx.lon)

@@ -68,7 +68,12 @@ The conditions are the specification's bench: RF from 50 ohm at 61 GHz, LO at
 input, and the 2 kohm parallel 100 fF load. The corners are tt_1v20_27
 (typical, 1.20 V, 27 C), ss_1v08_m20 (slow, 1.08 V, -20 C, worst-case
 passives and HBT) and ff_1v32_85 (fast, 1.32 V, 85 C, best-case passives and
-HBT). Every figure is from transistors with the four core cells extracted,
+HBT). Conversion gain is the voltage gain from the available RF voltage
+(half the EMF of the 50 ohm source) to the differential IF amplitude at
+bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The
+calibration benches launch the SAR's outputs 0.79, 0.49 and 0.35 ns after
+clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, as the routed cal_sar
+does. Every figure is from transistors with the four core cells extracted,
 unless its source says model. The last column names the run. Runs marked CI
 are the ``signoff run`` inside ``make test`` of the .ci/run named in the
 README's results, and the make targets are recorded runs under runs/.
@@ -89,7 +94,7 @@ README's results, and the make targets are recorded runs under runs/.
      - 19.2 dB
      - 21.8 dB
      - rx (CI)
-   * - Offset after calibration
+   * - Offset after calibration, routed SAR launch
      - at most 8 mV
      - 1.53 mV
      - 0.51 mV
@@ -107,6 +112,12 @@ README's results, and the make targets are recorded runs under runs/.
      - 2.54 mV
      - 
      - cal (CI)
+   * - Residual offset, offset current of 40 to 109 uA in 47 steps, LO off
+     - at most 8 mV
+     - 3.53 mV
+     - 3.53 mV
+     - 3.77 mV
+     - calgrid (CI)
    * - Clocks from cal_en to cal_done
      - at most 20
      - 20
@@ -119,7 +130,7 @@ README's results, and the make targets are recorded runs under runs/.
      - 6.8 dB
      - 5.6 dB
      - noise (CI)
-   * - DSB noise figure at 10 kHz IF (estimate)
+   * - DSB noise figure at 10 kHz IF (estimate), code 32
      - at most 9 dB
      - 7.3 dB
      - 8.2 dB
@@ -155,7 +166,7 @@ README's results, and the make targets are recorded runs under runs/.
      - 
      - 
      - rx (CI)
-   * - Largest Vce of any HBT at 1.32 V
+   * - Largest Vce of any HBT at 1.32 V, -30 dBm tone and 0 dBm LO
      - at most 1.6 V
      - 1.39 V
      - 1.38 V
@@ -165,7 +176,11 @@ README's results, and the make targets are recorded runs under runs/.
 The noise figure is a Friis estimate from ngspice's .noise of the front end
 at 61 GHz and of the switching core at balanced LO bias, with the conversion
 gain of a short transient in the same bench, because ngspice has no periodic
-noise analysis.
+noise analysis. At the codes that calibration leaves, the 10 kHz estimate
+fails, above 9 dB at every corner.
+
+Keep the RF input at or below -30 dBm. At -20 dBm an HBT exceeds 1.6 V at
+ff_1v32_m20.
 
 Calibration
 -----------
@@ -182,22 +197,28 @@ and the calibration takes 20 clocks of clk.
      - Action
    * - 1
      - code 32 loaded, swap low
-   * - 2 to 10
-     - pass A, bit 5 first; a trial bit is kept while bb_p is below bb_n
+   * - 2, 4, 6, 8, 10
+     - pass A decides bits 5 to 1; a trial bit is kept while bb_p is below
+       bb_n
    * - 10
      - code 32 loaded again, swap raised
-   * - 12 to 20
-     - pass B with the inputs swapped; a trial bit is kept while comp is high
+   * - 12, 14, 16, 18, 20
+     - pass B decides bits 5 to 1 with the inputs swapped; a trial bit is
+       kept while comp is high
    * - 20
      - code set to the rounded mean of the two passes, cal_done raised
 
-The clock after each step of 16, 8 or 4 codes and after the return to code
-32 is a wait whose decision is not used, because the DAC needs more than the
-1 ns half clock to settle those steps. The code and cal_done hold when
-cal_en falls, so you can lower cal_en as soon as cal_done is high. Only
-rst_n clears them. Lowering cal_en during a search abandons it, and the code
-keeps its partial value with cal_done low. Raise cal_en again to
-recalibrate.
+Every step of the code is followed by a clock whose decision is not used,
+because the code reaches bb_p - bb_n only after the comparator's next
+falling edge and settles with a time constant near 0.45 ns. Each pass ends
+on the odd code between its last two candidates, and the mean of the two
+passes sets bit 0, so the residual offset is at most about one DAC step
+(3.2 to 3.8 mV, plus the comparator's noise). The code and cal_done hold
+when cal_en falls, so you can lower cal_en as soon as cal_done is high.
+Only rst_n clears them. Lowering cal_en during a search abandons it, and the
+code keeps its partial value with cal_done low. To calibrate again, hold
+rst_n low for at least two clocks first, because a search that starts from
+a code other than 32 decides bit 5 before the DAC has settled, and fails.
 
 Keep cal_en low for at least 500 ns after the supply reaches its final
 value, because the bias generator takes up to 500 ns to settle. The power-up
@@ -209,16 +230,12 @@ The comparator evaluates while clk is low and holds its decision for the
 SAR's next rising edge. Take the SAR's clock from rx's buffered clock
 (clk_buf), because the comparator is clocked by the same edge.
 
-The code must reach the DAC early in the clock, because a decision that
-follows no wait is taken at the next falling edge. The routed cal_sar (make
-flow) launches its code 0.79, 0.49 and 0.35 ns after clk_buf at
-ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch bench: its clock tree,
-port flop and output buffer on transistors with the routed loads). With
-that launch at ss_1v08_m20, mismatch samples 1 to 5 calibrate in 20 clocks
-and end 1.4 to 3.2 mV off (make cal-launch, runs/cal_launch.csv, core
-extracted). The CI figures above come from benches that give the SAR 30 ps
-from clk_buf to its code. Keep the code and swap wires from the SAR to rx
-short, with no logic between them.
+The routed cal_sar (make flow) launches its code 0.79, 0.49 and 0.35 ns
+after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch bench:
+its clock tree, port flop and output buffer on transistors with the routed
+loads), and the calibration figures above are simulated with that launch.
+Keep the code and swap wires from the SAR to rx short, with no logic
+between them.
 
 Typical curves
 --------------
@@ -352,6 +369,6 @@ Open items
 ----------
 
 signoff/pending lists what is not met, with its best figure: the length of
-each calibration run (48 ns against 40 ns), the CPU time of the whole test,
-the SAR's launch delay, which the CI benches leave out, and the 10 kHz noise
-estimate at the crossed corner ss_1v08_85.
+each calibration run (50 ns against 40 ns), the CPU time of the whole test,
+and the 10 kHz noise estimate at the codes that calibration leaves and at
+the crossed corner ss_1v08_85.

@@ -245,13 +245,38 @@ Code later than the benches step it
    2.13 mV off against 1.16 mV with the benches' 10 ps, one code higher,
    because its last two decisions saw the step before them unsettled. The
    decisions after the waits keep nearly two clocks of settling, which is
-   why the search survives. The CI benches keep the 10 ps SAR, so their
-   figures are those of a faster logic launch. The dacstep bench reads the
-   DAC's error at the comparator's falling edge, about 1 ns after a code
-   step that it makes 20 to 40 ps after the clock; a code that arrives
-   0.8 ns after the clock leaves the DAC about 0.2 ns before that edge, so
-   the dac_settling row describes the DAC, not the routed loop. This stands
-   on the pending list (sar_launch).
+   why the search survives. The channel benches (benches/sar.inc) now put
+   that digital buffer on the SAR's outputs, with the launch of each corner
+   chosen by its supply, so the rx, cal, calgrid and powerup figures are
+   those of the routed SAR, and the callaunch bench and its record were
+   dropped. The dacstep bench still steps the code 20 to 40 ps after the
+   clock, so the dac_settling row describes the DAC alone.
+
+Last two decisions taken before the code arrived
+   Calibration at ss_1v08_m20 ended three codes from the best code, 9.7 mV
+   off, whenever the offset at code 32 lay near +41 to +43 mV, inside the
+   spread of the 20 mismatch samples. Both passes stepped 32, 16, 24, 20, 18
+   and 17, and dropped bit 1 at code 18, where bb_p - bb_n is about -5 mV.
+   With the routed launch the code leaves the SAR 0.79 ns after clk_buf, and
+   through rx's kit buffer and the DAC's drivers bb_p - bb_n starts to move
+   about 1.15 ns after clk_buf, after the comparator has sampled at the
+   falling edge (calgrid bench, 100.8 uA, trace of bb_p - bb_n). From there it
+   settles with a time constant of 0.43 ns. So bits 1 and 0, which followed
+   no wait, were decided on the settled level of the code before, and the
+   error is the same in both passes, so the mean keeps it. The calgrid bench
+   steps the offset across more than eight codes in 47 steps, and with that
+   search its worst residual was 9.43, 9.61 and 8.38 mV at ss_1v08_m20,
+   tt_1v20_27 and ff_1v32_85 (3, 3 and 1 of the 47 offsets over 8 mV). A
+   decision needs the clock of its code step and the next, so six settled decisions a pass would take 23 clocks against 20,
+   and a decision within one clock would need the launch, the drivers and two
+   time constants inside 1 ns, against about 2 ns at ss_1v08_m20. Each pass
+   now decides bits 5 to 1, each after a wait, and ends on the odd code
+   between its last two candidates. The rounded mean of two odd codes,
+   A[5:1] + B[5:1] + 1, sets bit 0, so the final code lies within one code of
+   the zero of bb_p - bb_n, and calibration still takes 20 clocks. The worst
+   residual over the same 47 offsets is 3.53, 3.53 and 3.77 mV (calgrid
+   bench, core extracted, routed launch). The flow meets setup with 0.05 ns
+   and hold with 0.08 ns. The lowest code that calibration can leave is now 1.
 
 Channel
 -------
@@ -739,16 +764,17 @@ Large steps unsettled at the comparator's decision
    The bit that turns off also lags, because its gate is lifted only after the
    other gate has fallen. A cascode would isolate the drains, but the units
    have about 130 mV of drain-source voltage at ss_1v08_m20 and the quad's
-   collectors cannot sit lower. The SAR now waits one clock after every step of
-   16, 8 and 4 codes and after the return to code 32, and ignores that clock's
-   decision. A calibration takes 20 clocks instead of 15, the limit of the
-   calibration_clocks row. With waits after the steps of 16 and 8 codes alone,
+   collectors cannot sit lower. The SAR was made to wait one clock after every
+   step of 16, 8 and 4 codes and after the return to code 32, and to ignore
+   that clock's decision. A calibration took 20 clocks instead of 15, the limit
+   of the calibration_clocks row. With waits after the steps of 16 and 8 codes alone,
    sample 4 ended 7.97 mV off, because the step of 4 codes was still half
    unsettled. With all four waits the first four samples end between 0.10 and
    2.54 mV off (cal bench, ss_1v08_m20, core extracted). The calibration
-   transient is now 48 ns long instead of 38 ns, longer than the 40 ns that
+   transient became 48 ns long instead of 38 ns, longer than the 40 ns that
    the specification gives each run of ``make cal-mc``. This is listed in
-   signoff/pending.
+   signoff/pending. The steps of 2 and 1 codes kept no wait, which the entry
+   on the last two decisions of each pass (Comparator and logic) removes.
 
 Redundant search in place of the waits
    A search with steps of 16, 8, 4, 2, 2 and 1 codes and no waits would take

@@ -202,3 +202,10 @@ drawn core (signoff/core.toml, row core_dac_span).
        LO buffer and the estimated wires between them. The LO buffer tail is
        cut from 4 to 0.43 mA.
      - rx ``lo_base_mv`` at every corner.
+   * - F6
+     - Bits 1 and 0 were decided before their code reached bb, so offsets
+       near +42 mV ended 9.7 mV off at ss.
+     - high
+     - A wait after every code step. Each pass decides bits 5 to 1, the mean
+       sets bit 0.
+     - calgrid, own row ``residual_offset_grid``.

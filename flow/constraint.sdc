@@ -23,6 +23,7 @@ set_input_delay -clock clk -min 0.146 [get_ports comp]
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] [get_ports {rst_n cal_en}]
 set_input_delay -clock clk -min 0.0 [get_ports {rst_n cal_en}]
 
-# code and swap must reach rx before the comparator evaluates at the falling edge
+# code and swap reach rx within half a clock, so that the code settles at
+# bb_p - bb_n through the wait that follows each step
 set_output_delay -clock clk -max [expr {$clk_period / 2}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

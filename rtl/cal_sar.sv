@@ -14,9 +14,10 @@ module cal_sar (
   // make the reset value 32.
   localparam logic [5:0] MIDSCALE = 6'd32;
 
-  // The DAC needs more than one clock to settle its steps of 16, 8 and 4
-  // codes and the return to mid-scale, so the clock after each of them is a
-  // wait, and its decision is not used.
+  // The code reaches bb_p - bb_n about a clock after the edge that sets it,
+  // so every code step is followed by a wait whose decision is not used.
+  // Each pass decides bits 5 to 1 and ends on the odd code between its two
+  // last candidates, and the mean of the two passes sets bit 0.
   localparam logic [4:0] LAST_A = 5'd9;
   localparam logic [4:0] LAST_B = 5'd19;
 
@@ -35,9 +36,9 @@ module cal_sar (
   logic [5:0] cleared_high;
   logic [5:0] cleared_low;
 
-  // Bits 5 to 2 of the two passes, summed a clock ahead of LAST_B
-  logic [4:0] upper_sum;
-  logic [4:0] upper_sum_carried;
+  // Pass A plus bits 5 to 2 of pass B, summed a clock ahead of LAST_B
+  logic [5:0] upper_sum;
+  logic [5:0] upper_sum_carried;
 
   logic       start;
   logic [4:0] step_next;
@@ -47,10 +48,6 @@ module cal_sar (
   logic [5:0] trial;
   logic [5:0] kept_high;
   logic [5:0] kept_low;
-  logic       carry_high;
-  logic       carry_low;
-  logic [1:0] lower_high;
-  logic [1:0] lower_low;
   logic [5:0] mean_high;
   logic [5:0] mean_low;
   logic [5:0] code_next_high;
@@ -88,8 +85,7 @@ module cal_sar (
       5'd3, 5'd13: decided_next = 6'b010000;
       5'd5, 5'd15: decided_next = 6'b001000;
       5'd7, 5'd17: decided_next = 6'b000100;
-      5'd8, 5'd18: decided_next = 6'b000010;
-      5'd9, 5'd19: decided_next = 6'b000001;
+      5'd9, 5'd19: decided_next = 6'b000010;
       default:     decided_next = 6'b000000;
     endcase
   end
@@ -114,27 +110,22 @@ module cal_sar (
   assign kept_high = code_now & ~cleared_high;
   assign kept_low  = code_now & ~cleared_low;
 
-  // The rounded mean is (A + B + 1) / 2, and A + B + 1 can reach 127. Bits 5
-  // to 2 of B are final a clock before LAST_B, so their sum with A is
-  // registered then, with and without a carry, and LAST_B only adds bits 1
-  // and 0. The rounding 1 and bits 0 of A and B carry into bit 1 if either
-  // bit is set. At LAST_B bit 0 of kept is bit 0 of B.
+  // Both pass results are odd, so their rounded mean (A + B + 1) / 2 is
+  // A[5:1] + B[5:1] + 1. Bits 5 to 2 of B are final a clock before LAST_B,
+  // so the sum is registered then, with bit 1 of B low and high, and LAST_B
+  // only picks one. At LAST_B bit 1 of kept is bit 1 of B.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      upper_sum         <= 5'd0;
-      upper_sum_carried <= 5'd0;
+      upper_sum         <= 6'd0;
+      upper_sum_carried <= 6'd0;
     end else begin
-      upper_sum         <= {1'b0, pass_a[5:2]} + {1'b0, code_now[5:2]};
-      upper_sum_carried <= {1'b0, pass_a[5:2]} + {1'b0, code_now[5:2]} + 5'd1;
+      upper_sum         <= {1'b0, pass_a[5:1]} + {1'b0, code_now[5:2], 1'b0} + 6'd1;
+      upper_sum_carried <= {1'b0, pass_a[5:1]} + {1'b0, code_now[5:2], 1'b0} + 6'd2;
     end
   end
 
-  assign carry_high = pass_a[0] | kept_high[0];
-  assign carry_low  = pass_a[0] | kept_low[0];
-  assign lower_high = {1'b0, pass_a[1]} + {1'b0, code_now[1]} + {1'b0, carry_high};
-  assign lower_low  = {1'b0, pass_a[1]} + {1'b0, code_now[1]} + {1'b0, carry_low};
-  assign mean_high  = {lower_high[1] ? upper_sum_carried : upper_sum, lower_high[0]};
-  assign mean_low   = {lower_low[1] ? upper_sum_carried : upper_sum, lower_low[0]};
+  assign mean_high = kept_high[1] ? upper_sum_carried : upper_sum;
+  assign mean_low  = kept_low[1] ? upper_sum_carried : upper_sum;
 
   always_comb begin
     if (at_last_a) begin
@@ -149,13 +140,13 @@ module cal_sar (
     end
   end
 
-  // Next code_stored and bit 0 of pass_a for either outcome. Only bit 0 is
-  // decided at LAST_A, so pass A takes the other bits from code.
+  // Next code_stored and bit 1 of pass_a for either outcome. Only bit 1 is
+  // decided at LAST_A, so pass A takes bits 5 to 2 from code.
   always_comb begin
     stored_high = code_stored;
     stored_low  = code_stored;
-    pass_a_high = pass_a[0];
-    pass_a_low  = pass_a[0];
+    pass_a_high = pass_a[1];
+    pass_a_low  = pass_a[1];
     if (start) begin
       stored_high = 6'd0;
       stored_low  = 6'd0;
@@ -163,8 +154,8 @@ module cal_sar (
       stored_high = code_next_high ^ MIDSCALE;
       stored_low  = code_next_low ^ MIDSCALE;
       if (at_last_a) begin
-        pass_a_high = kept_high[0];
-        pass_a_low  = kept_low[0];
+        pass_a_high = kept_high[1];
+        pass_a_low  = kept_low[1];
       end
     end
   end
@@ -211,12 +202,13 @@ module cal_sar (
       cleared_low  <= swap_next ? decided_next : 6'd0;
       swap_stored  <= swap_next;
       code_stored  <= stored_next;
-      pass_a[0]    <= pass_a_next;
+      pass_a[1]    <= pass_a_next;
 
       if (start) begin
         cal_done <= 1'b0;
       end else if (cal_en && at_last_a) begin
-        pass_a[5:1] <= code_now[5:1];
+        pass_a[5:2] <= code_now[5:2];
+        pass_a[0]   <= 1'b1;
       end else if (cal_en && at_last_b) begin
         cal_done <= 1'b1;
       end

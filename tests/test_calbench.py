@@ -59,28 +59,28 @@ def test_bad_params_values_fail(tmp_path, changes):
 
 def test_comp_low_keeps_pass_a_bits_and_drops_pass_b_bits():
     trajectory, passes = model.reference_search(model.ConstantComparator(0))
-    assert passes == (63, 0)
-    assert [code for code, _, _ in trajectory] == [32, 48, 48, 56, 56, 60, 60, 62, 63, 32, 32, 16, 16, 8, 8, 4, 4, 2, 1, 32]
+    assert passes == (63, 1)
+    assert [code for code, _, _ in trajectory] == [32, 48, 48, 56, 56, 60, 60, 62, 62, 32, 32, 16, 16, 8, 8, 4, 4, 2, 2, 32]
     assert [swap for _, swap, _ in trajectory] == [0] * 9 + [1] * 10 + [0]
     assert [done for _, _, done in trajectory] == [0] * 19 + [1]
 
 
 def test_comp_high_drops_pass_a_bits_and_keeps_pass_b_bits():
     trajectory, passes = model.reference_search(model.ConstantComparator(1))
-    assert passes == (0, 63)
+    assert passes == (1, 63)
     assert trajectory[-1] == (32, 0, 1)
 
 
-@pytest.mark.parametrize("pass_a, pass_b, mean", [(63, 63, 63), (0, 1, 1), (40, 42, 41), (0, 0, 0), (62, 63, 63)])
+@pytest.mark.parametrize("pass_a, pass_b, mean", [(63, 63, 63), (1, 1, 1), (41, 43, 42), (43, 41, 42), (1, 63, 32), (61, 63, 62)])
 def test_forced_passes_and_rounded_mean(pass_a, pass_b, mean):
     trajectory, passes = model.reference_search(model.ForcedComparator(pass_a, pass_b))
     assert passes == (pass_a, pass_b)
     assert trajectory[-1] == (mean, 0, 1)
 
 
-@pytest.mark.parametrize("offset_mv, code", [(31, 22), (-31, 41)])
+@pytest.mark.parametrize("offset_mv, code", [(31, 22), (-31, 42)])
 def test_noiseless_search_nulls_offsets_of_either_sign(params, offset_mv, code):
-    # passes end at 23 and 21 for +31 mV, 42 and 40 for -31 mV, with a 3 mV comparator offset
+    # passes end at 23 and 21 for +31 mV, 43 and 41 for -31 mV, with a 3 mV comparator offset
     params["comparator_noise_mv"] = 0
     trajectory, _ = model.reference_search(model.Comparator(params, offset_mv, seed=1))
     assert trajectory[-1][0] == code
@@ -126,8 +126,9 @@ def test_physics_allows_the_comparator_offset_where_one_pass_saturates(params):
 
 
 def test_physics_wants_saturation_beyond_the_span(params):
-    assert model.physics_error(params, 150, 0) is None
-    assert model.physics_error(params, 150, 1) is not None
+    assert model.physics_error(params, 150, 1) is None
+    assert model.physics_error(params, 150, 0) is not None
+    assert model.physics_error(params, 150, 3) is not None
     assert model.physics_error(params, -150, 63) is None
     assert model.physics_error(params, -150, 62) is not None
 
@@ -185,7 +186,7 @@ def test_unknown_output_report(tmp_path):
 
 def test_case_names_cover_the_review_cases():
     names = results.case_names(CASES)
-    assert len(names) == len(set(names)) == 20
+    assert len(names) == len(set(names)) == 21
     assert {"reset_leaves_no_unknown_output", "mean_of_63_and_63_is_63", "cal_en_low_during_search_abandons_it"} <= set(names)
 
 

@@ -11,7 +11,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 from cocotb.types import Logic
 from cocotb.utils import get_sim_time
 
-from .model import (CLOCKS_TO_DONE, MIDSCALE, TOP_CODE, Comparator, ConstantComparator, ForcedComparator,
+from .model import (BOTTOM_CODE, CLOCKS_TO_DONE, MIDSCALE, TOP_CODE, Comparator, ConstantComparator, ForcedComparator,
                     full_range_mv, load_params, physics_error, reference_search, residual_mv, tolerance_mv)
 
 PERIOD_NS = 2
@@ -261,14 +261,14 @@ async def fitted_offset_is_nulled(dut):
 
 
 @cocotb.test()
-async def positive_offset_beyond_span_saturates_at_0(dut):
+async def positive_offset_beyond_span_saturates_at_1(dut):
     model = params()
     bench = Bench(dut)
     await bench.start()
     await bench.reset()
     for number, offset in enumerate(offsets_beyond(model)):
         code = await calibrate(bench, model, offset, 50 + number, f"offset {offset:+.1f} mV")
-        assert code == 0, f"offset {offset:+.1f} mV ended at code {code}, not 0"
+        assert code == BOTTOM_CODE, f"offset {offset:+.1f} mV ended at code {code}, not {BOTTOM_CODE}"
 
 
 @cocotb.test()
@@ -285,11 +285,11 @@ async def negative_offset_beyond_span_saturates_at_63(dut):
 # Keep rule of both passes
 
 KEPT_ON_LOW = [(32, 0, 0), (48, 0, 0), (48, 0, 0), (56, 0, 0), (56, 0, 0), (60, 0, 0), (60, 0, 0), (62, 0, 0),
-               (63, 0, 0), (32, 1, 0), (32, 1, 0), (16, 1, 0), (16, 1, 0), (8, 1, 0), (8, 1, 0), (4, 1, 0),
-               (4, 1, 0), (2, 1, 0), (1, 1, 0), (32, 0, 1)]
+               (62, 0, 0), (32, 1, 0), (32, 1, 0), (16, 1, 0), (16, 1, 0), (8, 1, 0), (8, 1, 0), (4, 1, 0),
+               (4, 1, 0), (2, 1, 0), (2, 1, 0), (32, 0, 1)]
 KEPT_ON_HIGH = [(32, 0, 0), (16, 0, 0), (16, 0, 0), (8, 0, 0), (8, 0, 0), (4, 0, 0), (4, 0, 0), (2, 0, 0),
-                (1, 0, 0), (32, 1, 0), (32, 1, 0), (48, 1, 0), (48, 1, 0), (56, 1, 0), (56, 1, 0), (60, 1, 0),
-                (60, 1, 0), (62, 1, 0), (63, 1, 0), (32, 0, 1)]
+                (2, 0, 0), (32, 1, 0), (32, 1, 0), (48, 1, 0), (48, 1, 0), (56, 1, 0), (56, 1, 0), (60, 1, 0),
+                (60, 1, 0), (62, 1, 0), (62, 1, 0), (32, 0, 1)]
 
 
 @cocotb.test()
@@ -298,7 +298,7 @@ async def comp_low_keeps_every_bit_of_pass_a_and_none_of_pass_b(dut):
     await bench.start()
     await bench.reset()
     observed, expected, passes = await bench.search(ConstantComparator(0))
-    assert expected == KEPT_ON_LOW and passes == (63, 0), "the reference search disagrees with the keep rule"
+    assert expected == KEPT_ON_LOW and passes == (63, 1), "the reference search disagrees with the keep rule"
     check_search(observed, KEPT_ON_LOW, "comp always low")
 
 
@@ -308,11 +308,11 @@ async def comp_high_keeps_no_bit_of_pass_a_and_every_bit_of_pass_b(dut):
     await bench.start()
     await bench.reset()
     observed, expected, passes = await bench.search(ConstantComparator(1))
-    assert expected == KEPT_ON_HIGH and passes == (0, 63), "the reference search disagrees with the keep rule"
+    assert expected == KEPT_ON_HIGH and passes == (1, 63), "the reference search disagrees with the keep rule"
     check_search(observed, KEPT_ON_HIGH, "comp always high")
 
 
-# Rounded mean in 7 bits
+# Rounded mean of two odd pass results
 
 async def check_mean(dut, pass_a, pass_b, mean):
     bench = Bench(dut)
@@ -332,13 +332,18 @@ async def mean_of_63_and_63_is_63(dut):
 
 
 @cocotb.test()
-async def mean_of_0_and_1_rounds_up_to_1(dut):
-    await check_mean(dut, 0, 1, 1)
+async def mean_of_1_and_1_is_1(dut):
+    await check_mean(dut, 1, 1, 1)
 
 
 @cocotb.test()
-async def mean_of_40_and_42_is_41(dut):
-    await check_mean(dut, 40, 42, 41)
+async def mean_of_41_and_43_is_42(dut):
+    await check_mean(dut, 41, 43, 42)
+
+
+@cocotb.test()
+async def mean_of_1_and_63_is_32(dut):
+    await check_mean(dut, 1, 63, 32)
 
 
 # Lowering and raising cal_en

@@ -7,15 +7,18 @@ from pathlib import Path
 import numpy as np
 
 MIDSCALE = 32
+BOTTOM_CODE = 1
 TOP_CODE = 63
 TEXT_KEYS = ("corner", "made_by")
 NUMBER_KEYS = ("gain_db", "p1db_dbm", "offset_mv", "dac_step_mv", "dac_span_mv",
                "comparator_offset_mv", "comparator_gain", "comparator_noise_mv")
 POSITIVE_KEYS = ("dac_step_mv", "dac_span_mv", "comparator_gain")
 
-# One pass, bit by bit, with a wait after the steps of 16, 8 and 4 codes
+# One pass decides bits 5 to 1, each after a wait, and ends on the odd code
+# between its last two candidates
+LAST_BIT = 1
 PASS_STEPS = (("bit", 5), ("wait", None), ("bit", 4), ("wait", None), ("bit", 3), ("wait", None),
-              ("bit", 2), ("bit", 1), ("bit", 0))
+              ("bit", 2), ("wait", None), ("bit", LAST_BIT))
 SEARCH_STEPS = PASS_STEPS + (("wait", None),) + PASS_STEPS
 CLOCKS_TO_DONE = len(SEARCH_STEPS) + 1
 
@@ -70,10 +73,10 @@ def physics_error(params, offset_mv, code):
     """Why a calibrated code does not null the offset, or None if it does."""
     tolerance = tolerance_mv(params)
     threshold = abs(params["comparator_offset_mv"])
-    lowest = residual_mv(params, offset_mv, 0)
+    lowest = residual_mv(params, offset_mv, BOTTOM_CODE)
     highest = residual_mv(params, offset_mv, TOP_CODE)
     if lowest > tolerance:
-        expected = 0
+        expected = BOTTOM_CODE
     elif highest < -tolerance:
         expected = TOP_CODE
     else:
@@ -146,9 +149,8 @@ def reference_search(comparator):
             keep = comp if swap else not comp
             if not keep:
                 code &= ~(1 << bit)
-            if bit > 0:
-                code |= 1 << (bit - 1)
-            else:
+            code |= 1 << (bit - 1)
+            if bit == LAST_BIT:
                 pass_results.append(code)
                 if swap:
                     code = (pass_results[0] + pass_results[1] + 1) >> 1

@@ -1,0 +1,28 @@
+Calibration across one period of the code grid, with the routed SAR's launch
+
+* no tone, and the LO and its leak switched off in the control block
+.param tone_emf=0 tone_start=0
+.include sources.inc
+
+* Offset at code 32 from a differential current into the baseband. It ramps
+* in after the operating point, which fails at some currents at tt_1v20_27.
+.param offset_ua=0
+ioffset bb_n bb_p pwl(0 0 1n {offset_ua * 1u})
+
+.include sar.inc
+
+* Release reset at 0.5 ns and raise cal_en at 5.5 ns, after the offset current
+vrst rst_n 0 pwl(0 0 0.5n 0 0.55n {vdd})
+ven cal_en 0 pwl(0 0 5.5n 0 5.55n {vdd})
+
+.options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10
+
+.control
+alterparam lo_emf=0
+alterparam leak_emf=0
+reset
+save v(vdd) v(clk) v(clk_buf) v(comp) v(cal_en) v(cal_done) v(swap) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(bb_p) v(bb_n)
+* with the LO off, 5 ps steps resolve the clock and the code edges
+tran 2p 52n 0 5p
+write cal.raw
+.endc

@@ -18,21 +18,22 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
 | Conversion gain at 100 MHz IF | at least 10 dB | 20.8 dB | 19.2 dB | 21.8 dB | rx |
-| Offset after calibration, LO leak on | at most 8 mV | 1.53 mV | 0.51 mV | 0.57 mV | rx |
+| Offset after calibration, LO leak on, routed SAR launch | at most 8 mV | 1.53 mV | 0.51 mV | 0.57 mV | rx |
 | Offset before calibration (code 32) | reported | 36.2 mV | 29.8 mV | 39.7 mV | rx |
 | Clocks from cal_en to cal_done | at most 20 | 20 | 20 | 20 | rx |
 | Power | at most 55 mW at tt | 20.2 mW | 13.5 mW | 30.0 mW | rx |
 | LO at each quad base, 60.9 GHz fundamental | reported | 179 mV | 210 mV | 156 mV | rx |
 | DSB noise figure at 100 MHz, Friis estimate | at most 9 dB | 6.0 dB | 6.8 dB | 5.6 dB | noise |
-| DSB noise figure at 10 kHz, same estimate | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise |
+| DSB noise figure at 10 kHz, same estimate, code 32 | at most 9 dB | 7.3 dB | 8.2 dB | 6.8 dB | noise |
 | Worst S11, 57 to 66 GHz | at most -7 dB | -15.9 dB | -17.9 dB | -13.2 dB | s11 |
 | DAC span | at least 80 mV | 113 mV | 102 mV | 120 mV | dac |
 | DAC error at the decision, 31 to 32 and back | at most 0.3 LSB | 0.03 LSB | 0.27 LSB | 0.03 LSB | dacstep |
-| Largest Vce of any HBT at 1.32 V | at most 1.6 V | 1.39 V | 1.38 V | 1.40 V | stress |
+| Largest Vce of any HBT at 1.32 V, -30 dBm tone and 0 dBm LO | at most 1.6 V | 1.39 V | 1.38 V | 1.40 V | stress |
 | Bias settling after a 100 ns ramp | at most 500 ns | 169 ns | 246 ns | 134 ns | startup |
 | Bias settling from zero current | at most 500 ns | 78 ns | 152 ns | 50 ns | startup |
 | Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.8 degrees | 83.5 degrees | 60.7 degrees | stability |
 | Residual offset, worst of 20 mismatch samples | at most 8 mV | | 2.54 mV | | cal |
+| Residual offset, offset current of 40 to 109 uA in 47 steps, LO off | at most 8 mV | 3.53 mV | 3.53 mV | 3.77 mV | calgrid |
 | Offset before calibration, 20 mismatch samples | reported | | 10.1 to 44.5 mV | | cal |
 | Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch |
 | Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch |
@@ -50,6 +51,8 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Routing and antenna violations | 0 | 0 | flow |
 
 The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name in the CI run. fault_circuit_model (the Gm pair's emitters on vss, past its degeneration) moves the model's P1dB to -38.0, -34.6 and -39.7 dBm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, below the -30 dBm of input_p1db at every corner (signoff's faults check run alone on the model's third-order law; the model rows above come from `make model` at each corner, model/params). The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model compresses 1.6 to 2.0 dB before the swept transistors, so its P1dB is the conservative figure.
+
+Conversion gain is the voltage gain from the available RF voltage (half the EMF of the 50 ohm source) to the differential IF amplitude at bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The channel and calibration benches launch the SAR's code, swap and cal_done 0.79, 0.49 and 0.35 ns after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, as the routed cal_sar does (sarlaunch bench). The calgrid bench steps the offset at code 32 across more than eight codes in steps under 0.8 mV, so that every position of the offset on the code grid is calibrated. At the codes that calibration leaves, the 10 kHz estimate fails, above 9 dB at every corner, because away from code 32 the noise that the DAC's units share through their gate line no longer cancels (signoff/pending). Keep the RF input at or below -30 dBm. At -20 dBm an HBT exceeds 1.6 V at ff_1v32_m20.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. `signoff/pending` lists every item that is not met, with its best figure.
 
@@ -83,9 +86,9 @@ The four cells of the core are drawn, each by one Magic Tcl script in `layout/` 
 
 The channel has a Verilog-A model, `model/vband_rx.va`, compiled with OpenVAF. It models the input match, the conversion gain with third-order compression (x - a3 x^3, a3 from the fitted input 1 dB compression point, continued past the knee by a fitted leak slope), the output offset at code 32, the DAC's step from the code, the comparator's offset and gain with the swap, and the output's resistance and capacitance. At each corner the model bench fits it from short block runs (the front end into the quad at balanced bias, the switching core at two RF levels, the DAC's operating points and the comparator's offset, gain and noise) and compares the compiled model with a 12 ns transistor run of the whole channel at code 32. `make model CORNER=tt_1v20_27` runs the bench (about 5 CPU minutes) and writes the fitted parameters to `model/params/CORNER.json`.
 
-The calibration logic has a self-checking cocotb bench in Icarus (`make calbench`, or `python3 -m vband.calbench`). It drives cal_sar with comparator decisions drawn from the fitted offset, gain, noise and DAC step of `model/params/tt_1v20_27.json`, and compares every clock of each search with a Python reference of the search. It also checks that the final code nulls the offset within one LSB plus noise, or saturates at 0 or 63 beyond the DAC's span. Its 20 cases cover the review cases R1, R5, R8 and S1 (doc/design_review.rst), a reset test that fails on any unknown output, and the 20 clocks from enable to cal_done. It prints `failures` and `unknown_outputs`.
+The calibration logic has a self-checking cocotb bench in Icarus (`make calbench`, or `python3 -m vband.calbench`). It drives cal_sar with comparator decisions drawn from the fitted offset, gain, noise and DAC step of `model/params/tt_1v20_27.json`, and compares every clock of each search with a Python reference of the search. It also checks that the final code nulls the offset within one LSB plus noise, or saturates at 1 or 63 beyond the DAC's span. Its 21 cases cover the review cases R1, R5, R8 and S1 (doc/design_review.rst), a reset test that fails on any unknown output, and the 20 clocks from enable to cal_done. It prints `failures` and `unknown_outputs`.
 
-`make flow` takes cal_sar through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) into `build/flow` and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the final reports. It times the slow and fast Liberty corners at 500 MHz with a 5% derate. comp arrives 375 ps before the clock edge, as the latch bench measures at ss_1v08_m20, and code and swap must reach rx by the falling edge. The SAR prepares its next state for both comparator outcomes, so comp only picks between them at the flops (doc/design_notes.rst, comp through the rounding adder). One run takes about 4 CPU minutes.
+`make flow` takes cal_sar through the kit's stock OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) into `build/flow` and prints `setup_slack_ns`, `hold_slack_ns` and `route_violations` from the final reports. It times the slow and fast Liberty corners at 500 MHz with a 5% derate. comp arrives 375 ps before the clock edge, as the latch bench measures at ss_1v08_m20, and code and swap must reach rx within half a clock, so that each code settles at bb_p - bb_n through the wait that follows it. The SAR prepares its next state for both comparator outcomes, so comp only picks between them at the flops (doc/design_notes.rst, comp through the rounding adder). One run takes about 4 CPU minutes.
 
 ## Recorded runs
 
@@ -94,7 +97,6 @@ Runs longer than CI are make targets that record their figures, failures too, in
 | Target | Table | What it runs |
 |---|---|---|
 | `make powerup` | runs/powerup.csv | supply ramped from 0 V in 100 ns, cal_en 500 ns after the ramp, calibration and the offset after it, at the three corners (review case S2) |
-| `make cal-launch` | runs/cal_launch.csv | calibration alone at ss_1v08_m20 on mismatch samples 1 to 5 with the routed SAR's launch delay, 0.8 ns more than the CI benches give it (design notes, code later than the benches step it) |
 | `make sweep-p1db` | runs/sweep_p1db.csv | the channel at code 32 from -50 to -20 dBm in 2 dB steps at the three corners, and the P1dB of each corner |
 | `make datasheet-runs` | runs/s11.csv, runs/noise.csv, runs/dactransfer.csv, runs/gain_band.csv | S11 and the noise estimate over IF at the three corners, the output offset at every DAC code, and the gain from 57 to 66 GHz at tt_1v20_27 |
 
@@ -113,7 +115,7 @@ The channel is the SPICE subcircuit rx (spice/rx.spice) with the SystemVerilog m
 | cal_done | out | high once the code is set |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock and searches bit 5 to bit 0 in clocks 2 to 10. At clock 10 it also loads code 32 again and swaps the comparator inputs, it searches again in clocks 12 to 20, and at clock 20 it sets the rounded mean of the two results and raises cal_done. The clock after each step of 16, 8 or 4 codes and after the return to code 32 is a wait whose decision is not used, because the DAC needs more than 1 ns to settle those steps (doc/design_notes.rst, Offset DAC). The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. Raise cal_en again to calibrate.
+While rst_n is low the DAC code is 32 (mid-scale), the comparator inputs are not swapped and cal_done is low. A rising edge of cal_en starts a search. The SAR loads code 32 at the first clock and decides bits 5 to 1 of pass A at clocks 2, 4, 6, 8 and 10. At clock 10 it also loads code 32 again and swaps the comparator inputs, it decides bits 5 to 1 of pass B at clocks 12, 14, 16, 18 and 20, and at clock 20 it sets the rounded mean of the two results and raises cal_done. Every step of the code is followed by a clock whose decision is not used, because the code reaches bb_p - bb_n only after the comparator's next sampling edge and then settles with a time constant near 0.45 ns (doc/design_notes.rst, last two decisions taken before the code arrived). Each pass ends on the odd code between its last two candidates, and the mean of the two passes sets bit 0, so the residual offset is at most about one DAC step (3.2 to 3.8 mV). The code and cal_done hold when cal_en falls, so you can lower cal_en as soon as cal_done is high. Only rst_n clears them. Lowering cal_en during a search abandons it, and the code keeps its partial value with cal_done low. To calibrate again, hold rst_n low for at least two clocks first, because a search that starts from a code other than 32 decides bit 5 before the DAC has settled, and fails.
 
 The comparator evaluates while clk_buf is low. comp is high when bb_p is above bb_n (swap low) and is valid from the decision until the SAR has sampled it on the next rising edge of clk_buf, after which it returns low for the rest of the high phase. The latch bench holds every 0.5 mV decision, at codes 0, 17 and 32 with swap low and high, to be settled at the SAR's comp input at least 150 ps before that edge, and prints how long comp holds after it (146 ps at ff_1v32_85).
 
