@@ -223,7 +223,7 @@ a code other than 32 decides bit 5 before the DAC has settled, and fails.
 Keep cal_en low for at least 500 ns after the supply reaches its final
 value, because the bias generator takes up to 500 ns to settle. The power-up
 record (make powerup) ramps the supply from 0 V in 100 ns and raises cal_en
-501 ns after the ramp. The calibration then ends 1.20, 0.20 and 0.13 mV from
+501 ns after the ramp. The calibration then ends 2.51, 0.22 and 3.85 mV from
 zero at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 
 The comparator evaluates while clk is low and holds its decision for the

@@ -40,7 +40,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Input 1 dB compression, model | at least -30 dBm | -22.8 dBm | -21.8 dBm | -23.2 dBm | model (make model) |
 | Model gain less transistor gain, magnitude | at most 1.5 dB | 0.66 dB | 0.52 dB | 0.92 dB | model (make model) |
 | Input 1 dB compression, swept transistors | reported | -20.8 dBm | above -20 dBm | -21.6 dBm | make sweep-p1db |
-| Calibration after power-up, cal_en 500 ns after the ramp | reported | 1.20 mV | 0.20 mV | 0.13 mV | make powerup |
+| Calibration after power-up, cal_en 500 ns after the ramp | reported | 2.51 mV | 0.22 mV | 3.85 mV | make powerup |
 
 | Logic row | Limit | Figure | Run |
 |---|---|---|---|
