@@ -72,8 +72,8 @@ HBT). Conversion gain is the voltage gain from the available RF voltage
 (half the EMF of the 50 ohm source) to the differential IF amplitude at
 bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The
 calibration benches launch the SAR's outputs 0.79, 0.49 and 0.35 ns after
-clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, as the routed cal_sar
-does. Every figure is from transistors with the four core cells extracted,
+clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, no earlier than the
+routed cal_sar does. Every figure is from transistors with the four core cells extracted,
 unless its source says model. The last column names the run. Runs marked CI
 are the ``signoff run`` inside ``make test`` of the .ci/run named in the
 README's results, and the make targets are recorded runs under runs/.
@@ -230,11 +230,12 @@ The comparator evaluates while clk is low and holds its decision for the
 SAR's next rising edge. Take the SAR's clock from rx's buffered clock
 (clk_buf), because the comparator is clocked by the same edge.
 
-The routed cal_sar (make flow) launches its code 0.79, 0.49 and 0.35 ns
-after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch bench:
-its clock tree, port flop and output buffer on transistors with the routed
-loads), and the calibration figures above are simulated with that launch.
-Keep the code and swap wires from the SAR to rx short, with no logic
+The routed cal_sar (make flow) launches its code at most 0.79, 0.49 and
+0.35 ns after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85 (sarlaunch
+bench: the clock tree, port flop and output buffer of code[2] in an earlier
+route on transistors with its routed loads; OpenSTA puts every output of
+the current route slightly earlier), and the calibration figures above are
+simulated with that launch. Keep the code and swap wires from the SAR to rx short, with no logic
 between them.
 
 Typical curves

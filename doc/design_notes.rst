@@ -221,7 +221,7 @@ Code later than the benches step it
    the slow Liberty corner (1.08 V, 125 C), while the channel benches give
    the d_cosim SAR 10 ps and its bridges 20 ps, and the dacstep bench steps
    the code 20 to 40 ps after the clock. The path of code[2] in the routed
-   SAR (make flow) is two buf_4 of the clock tree, the port flop (dfrbpq_2)
+   SAR (make flow) was two buf_4 of the clock tree, the port flop (dfrbpq_2)
    and an output buf_8; OpenSTA on the routed netlist with its extracted
    wires gives 0.57 ns at the typical Liberty corner and 0.38 ns at the fast
    one. The sarlaunch bench simulates that path on transistors with the
@@ -229,9 +229,10 @@ Code later than the benches step it
    0.49 ns at tt_1v20_27 and 0.35 ns at ff_1v32_85 (signoff sim, bench
    sarlaunch). Its first version counted the inputs of the buffers and the
    flop that it places in the net capacitances as well, 8 fF too much on the
-   flop's output, and gave 0.83, 0.51 and 0.36 ns. So in silicon the code reaches the DAC about 0.8 ns later at
-   ss_1v08_m20 than in the benches, and a decision that follows no wait
-   starts while the DAC's drivers are still switching.
+   flop's output, and gave 0.83, 0.51 and 0.36 ns. So in silicon the code
+   reached the DAC about 0.8 ns later at ss_1v08_m20 than in the benches,
+   and a decision that followed no wait started while the DAC's drivers were
+   still switching.
 
    The first try at simulating it set the d_cosim model's own delay to
    770 ps. That delay also holds back the model's view of its inputs, so the
@@ -277,6 +278,11 @@ Last two decisions taken before the code arrived
    residual over the same 47 offsets is 3.53, 3.53 and 3.77 mV (calgrid
    bench, core extracted, routed launch). The flow meets setup with 0.05 ns
    and hold with 0.08 ns. The lowest code that calibration can leave is now 1.
+   In the new route the latest output is code[5], through a buf_1: OpenSTA
+   on the routed netlist with its extracted wires gives 0.55 ns at the
+   typical Liberty corner and 0.37 ns at the fast one, against 0.57 and
+   0.38 ns for the route whose code[2] path the sarlaunch bench simulates,
+   so the benches keep that bench's launch, a little late.
 
 Channel
 -------

@@ -1,9 +1,13 @@
 Launch of a code bit by the routed SAR: clock tree, port flop and output buffer
 
-* The path and its loads are those of code[2] in the routed cal_sar (make
-* flow, build/flow: clkbuf_0_clk and clkbuf_3_4__f_clk, the port flop
-* out/code_held[2], output7), with the net capacitances that the flow's
-* extraction gives (6_final.spef, read at the typical Liberty corner).
+* The path and its loads are those of code[2] in the routed cal_sar before
+* its search waited after every step (make flow, build/flow: clkbuf_0_clk
+* and clkbuf_3_4__f_clk, the port flop out/code_held[2], output7), with the
+* net capacitances that the flow's extraction gave (6_final.spef, read at
+* the typical Liberty corner). OpenSTA puts every output of the current
+* route earlier than that path at the typical and fast Liberty corners
+* (latest 0.55 and 0.37 ns against 0.57 and 0.38 ns), so the launch that
+* this bench gives is a little late.
 
 vsup vdd 0 {vdd}
 
