@@ -73,8 +73,8 @@ HBT). Conversion gain is the voltage gain from the available RF voltage
 bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The
 calibration benches launch the SAR's outputs 0.79, 0.49 and 0.35 ns after
 clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, no earlier than the
-routed cal_sar does. Every figure is from transistors with the four core cells extracted,
-unless its source says model. The last column names the run. Runs marked CI
+routed cal_sar does. Every figure is from transistors with the four core
+cells extracted, unless its source says model. The last column names the run. Runs marked CI
 are the ``signoff run`` inside ``make test`` of the .ci/run named in the
 README's results, and the make targets are recorded runs under runs/.
 
@@ -96,20 +96,20 @@ README's results, and the make targets are recorded runs under runs/.
      - rx (CI)
    * - Offset after calibration, routed SAR launch
      - at most 8 mV
-     - 1.53 mV
-     - 0.51 mV
-     - 0.57 mV
+     - 2.21 mV
+     - 0.53 mV
+     - 3.43 mV
      - rx (CI)
    * - Offset before calibration, code 32
      - 
-     - 36.2 mV
-     - 29.8 mV
-     - 39.7 mV
+     - 35.8 mV
+     - 28.4 mV
+     - 39.5 mV
      - rx (CI)
    * - Residual offset, 20 mismatch samples
      - at most 8 mV
      - 
-     - 2.54 mV
+     - 3.16 mV
      - 
      - cal (CI)
    * - Residual offset, offset current of 40 to 109 uA in 47 steps, LO off

@@ -13,13 +13,13 @@ lo_p/lo_n ---[LO_BUFFER]==)(== T4 ======= quad bases                   +--swap--
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/vband.toml` inside `make test`, in the run of `.ci/run` on a fresh clone on 21 December 2026, unless its row names another run. Every row was met in that run. The four core cells (quad, lo_buffer, offset_dac, comparator) are simulated from their extracted netlists with capacitance (layout below), and the rest of the channel from its schematic with estimated wire loads. The model rows come from the Verilog-A model fitted at each corner in the same run.
+Every figure below comes from the `signoff run signoff/vband.toml` inside `make test`, in the run of `.ci/run` on a fresh clone on 22 December 2026, unless its row names another run. Every row was met in that run. The four core cells (quad, lo_buffer, offset_dac, comparator) are simulated from their extracted netlists with capacitance (layout below), and the rest of the channel from its schematic with estimated wire loads. The model rows come from the Verilog-A model fitted at each corner in the same run.
 
 | Row | Limit | tt_1v20_27 | ss_1v08_m20 | ff_1v32_85 | Run |
 |---|---|---|---|---|---|
 | Conversion gain at 100 MHz IF | at least 10 dB | 20.8 dB | 19.2 dB | 21.8 dB | rx |
-| Offset after calibration, LO leak on, routed SAR launch | at most 8 mV | 1.53 mV | 0.51 mV | 0.57 mV | rx |
-| Offset before calibration (code 32) | reported | 36.2 mV | 29.8 mV | 39.7 mV | rx |
+| Offset after calibration, LO leak on, routed SAR launch | at most 8 mV | 2.21 mV | 0.53 mV | 3.43 mV | rx |
+| Offset before calibration (code 32) | reported | 35.8 mV | 28.4 mV | 39.5 mV | rx |
 | Clocks from cal_en to cal_done | at most 20 | 20 | 20 | 20 | rx |
 | Power | at most 55 mW at tt | 20.2 mW | 13.5 mW | 30.0 mW | rx |
 | LO at each quad base, 60.9 GHz fundamental | reported | 179 mV | 210 mV | 156 mV | rx |
@@ -32,9 +32,9 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Bias settling after a 100 ns ramp | at most 500 ns | 169 ns | 246 ns | 134 ns | startup |
 | Bias settling from zero current | at most 500 ns | 78 ns | 152 ns | 50 ns | startup |
 | Phase margin of the bias loops, worst of PTAT and Vbe/R | at least 45 degrees | 72.8 degrees | 83.5 degrees | 60.7 degrees | stability |
-| Residual offset, worst of 20 mismatch samples | at most 8 mV | | 2.54 mV | | cal |
+| Residual offset, worst of 20 mismatch samples | at most 8 mV | | 3.16 mV | | cal |
 | Residual offset, offset current of 40 to 109 uA in 47 steps, LO off | at most 8 mV | 3.53 mV | 3.53 mV | 3.77 mV | calgrid |
-| Offset before calibration, 20 mismatch samples | reported | | 10.1 to 44.5 mV | | cal |
+| Offset before calibration, 20 mismatch samples | reported | | 8.9 to 42.9 mV | | cal |
 | Comparator timing margin, 0.5 mV decisions | at least 150 ps | 669 ps | 375 ps | 768 ps | latch |
 | Kickback left after the swap | at most 0.3 LSB | 0.03 LSB | 0.04 LSB | 0.04 LSB | latch |
 | Input 1 dB compression, model | at least -30 dBm | -22.8 dBm | -21.8 dBm | -23.2 dBm | model (make model) |
@@ -44,10 +44,10 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 
 | Logic row | Limit | Figure | Run |
 |---|---|---|---|
-| cocotb cases failing | 0 | 0 of 20 | calbench |
+| cocotb cases failing | 0 | 0 of 21 | calbench |
 | Outputs unknown after reset | 0 | 0 | calbench |
-| Setup slack at 500 MHz, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.03 ns | flow |
-| Hold slack | at least 0 ns | 0.05 ns | flow |
+| Setup slack at 500 MHz, slow and fast Liberty corners, 5% derate | at least 0 ns | 0.05 ns | flow |
+| Hold slack | at least 0 ns | 0.08 ns | flow |
 | Routing and antenna violations | 0 | 0 | flow |
 
 The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name in the CI run. fault_circuit_model (the Gm pair's emitters on vss, past its degeneration) moves the model's P1dB to -38.0, -34.6 and -39.7 dBm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, below the -30 dBm of input_p1db at every corner (signoff's faults check run alone on the model's third-order law; the model rows above come from `make model` at each corner, model/params). The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model compresses 1.6 to 2.0 dB before the swept transistors, so its P1dB is the conservative figure.
@@ -65,7 +65,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 20 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 15 minutes of CPU each. The CI run above took 77 minutes on 8 cores and 485 CPU minutes of user time, most of it in `make test`, far over the 200 CPU minutes it must fit in (signoff/pending, make_test_cpu): the 20 calibration samples take about 14 CPU minutes each. `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
+`make rx` takes about 11 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 7 minutes of CPU each. The CI run above took 41 minutes on 8 cores, and `make test` 252.7 CPU minutes of user time, over the 200 CPU minutes it must fit in (signoff/pending, make_test_cpu): of that the 20 calibration samples take about 135 and the 141 calgrid runs about 64. These times are those of the CI run's machine, and machines differ in speed by up to three times. `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
 
 ## Layout
 
