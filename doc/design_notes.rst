@@ -413,7 +413,12 @@ CPU time of make test with the extracted core
    model and the other benches (about 150 CPU minutes more). With 20
    transistor-level samples of the whole channel and its LO at 60.9 GHz, the
    row is out of reach; it stays on the pending list (make_test_cpu) with
-   its best figure, 485 CPU minutes.
+   485 CPU minutes on that machine. On the faster machine
+   of the .ci/run of 22 December a sample took about 8 CPU seconds a
+   simulated nanosecond, and make test took 233.0 CPU minutes, 133 of them
+   in the 20 samples and 36 in the 141 runs of the calgrid bench, which
+   steps of at most 10 ps brought down from 64 (the first .ci/run of that
+   day, with 5 ps steps).
 
 Model fault not caught at the fast corner
    The planted fault fault_circuit_model (the Gm pair's emitters on vss,

@@ -65,7 +65,7 @@ make rx CORNER=ss_1v08_m20   # the whole channel, calibrated, then a 61 GHz tone
 make test                    # pytest, then signoff run on every configuration
 ```
 
-`make rx` takes about 11 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 7 minutes of CPU each. The CI run above took 41 minutes on 8 cores, and `make test` 252.7 CPU minutes of user time, over the 200 CPU minutes it must fit in (signoff/pending, make_test_cpu): of that the 20 calibration samples take about 135 and the 141 calgrid runs about 64. These times are those of the CI run's machine, and machines differ in speed by up to three times. `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
+`make rx` takes about 10 minutes of CPU and prints gain_db, offset_after_mv, cal_clocks and power_mw with the other figures of the rx bench. `make crossed` runs the block benches at the crossed corners outside CI (doc/crossed_corners.rst). `make cal-mc` runs calibration alone on 20 fixed-seed mismatch samples at ss_1v08_m20, about 7 minutes of CPU each. The CI run above took 36 minutes on 8 cores, and `make test` 233.0 CPU minutes of user time, over the 200 CPU minutes it must fit in (signoff/pending, make_test_cpu): of that the 20 calibration samples take about 133 and the 141 calgrid runs about 36. These times are those of the CI run's machine, and machines differ in speed by up to three times. `make` alone netlists the leaf cells into `build/`, builds the SAR as a Verilator library for d_cosim, and draws and extracts the core.
 
 ## Layout
 
