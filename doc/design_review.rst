@@ -203,9 +203,9 @@ drawn core (signoff/core.toml, row core_dac_span).
        cut from 4 to 0.43 mA.
      - rx ``lo_base_mv`` at every corner.
    * - F6
-     - Bits 1 and 0 were decided before their code reached bb, so offsets
-       near +42 mV ended 9.7 mV off at ss.
+     - Bits 1 and 0 were decided before their code reached bb: 9.7 mV off
+       near +42 mV at ss.
      - high
-     - A wait after every code step. Each pass decides bits 5 to 1, the mean
-       sets bit 0.
-     - calgrid, own row ``residual_offset_grid``.
+     - A wait after every step; passes decide bits 5 to 1, the mean sets
+       bit 0.
+     - calgrid row ``residual_offset_grid``.
