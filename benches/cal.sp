@@ -7,10 +7,11 @@ Calibration alone, one mismatch sample
 
 * Release reset at 1 ns and raise cal_en at 4 ns, as soon as the LO and its
 * self-mixing offset have settled for the 2 ns reading before calibration.
-* The bias is settled from the operating point. Lower cal_en one clock after
-* cal_done (43.8 ns at ss_1v08_m20).
+* The bias is settled from the operating point. Lower cal_en at 46 ns, after
+* cal_done (43.8 ns at ss_1v08_m20) and between the clock's rising edges,
+* which fall on odd nanoseconds.
 vrst rst_n 0 pwl(0 0 1n 0 1.05n {vdd})
-ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 45n {vdd} 45.05n 0)
+ven cal_en 0 pwl(0 0 4n 0 4.05n {vdd} 46n {vdd} 46.05n 0)
 
 * sparse solver and charge and voltage tolerances for the long transient
 .options klu chgtol=1e-13 vntol=1e-5 abstol=1e-10

@@ -38,9 +38,10 @@ cclk clk 0 5f
 xrx rf_in lo_p lo_n bb_p bb_n clk clk_buf code5 code4 code3 code2 code1 code0 swap comp vdd 0 rx
 
 * Release reset once the supply is up and raise cal_en 500 ns after the end
-* of the ramp, as the interface asks. Lower it one clock after cal_done.
+* of the ramp, as the interface asks. Lower it after cal_done, between the
+* clock's rising edges, which fall on odd nanoseconds.
 vrst rst_n 0 pwl(0 0 150n 0 150.05n {vdd})
-ven cal_en 0 pwl(0 0 600n 0 600.05n {vdd} 641n {vdd} 641.05n 0)
+ven cal_en 0 pwl(0 0 600n 0 600.05n {vdd} 642n {vdd} 642.05n 0)
 
 .include sar.inc
 
