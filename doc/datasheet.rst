@@ -177,7 +177,9 @@ The noise figure is a Friis estimate from ngspice's .noise of the front end
 at 61 GHz and of the switching core at balanced LO bias, with the conversion
 gain of a short transient in the same bench, because ngspice has no periodic
 noise analysis. At the codes that calibration leaves, the 10 kHz estimate
-fails, above 9 dB at every corner.
+fails, above 9 dB at every corner: 14.2, 15.5 and 13.2 dB at code 23 at
+tt_1v20_27, ss_1v08_m20 and ff_1v32_85 (noise bench with code=23, core
+extracted).
 
 Keep the RF input at or below -30 dBm. At -20 dBm an HBT exceeds 1.6 V at
 ff_1v32_m20.
@@ -223,7 +225,7 @@ a code other than 32 decides bit 5 before the DAC has settled, and fails.
 Keep cal_en low for at least 500 ns after the supply reaches its final
 value, because the bias generator takes up to 500 ns to settle. The power-up
 record (make powerup) ramps the supply from 0 V in 100 ns and raises cal_en
-501 ns after the ramp. The calibration then ends 2.51, 0.22 and 3.85 mV from
+501 ns after the ramp. The calibration then ends 2.51, 0.21 and 3.85 mV from
 zero at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
 
 The comparator evaluates while clk is low and holds its decision for the

@@ -124,7 +124,7 @@ Second review
      - cal_en must stay low for 500 ns after the supply ramp (README,
        interface).
      - ``make powerup`` (runs/powerup.csv): supply ramped from 0 V in 100 ns,
-       cal_en 501 ns after the ramp, 20 clocks, 2.51, 0.22 and 3.85 mV after
+       cal_en 501 ns after the ramp, 20 clocks, 2.51, 0.21 and 3.85 mV after
        calibration at tt_1v20_27, ss_1v08_m20 and ff_1v32_85.
    * - S3
      - A 100 ns supply ramp can start a bias loop through its capacitances

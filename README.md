@@ -40,7 +40,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 | Input 1 dB compression, model | at least -30 dBm | -22.8 dBm | -21.8 dBm | -23.2 dBm | model (make model) |
 | Model gain less transistor gain, magnitude | at most 1.5 dB | 0.66 dB | 0.52 dB | 0.92 dB | model (make model) |
 | Input 1 dB compression, swept transistors | reported | -20.8 dBm | above -20 dBm | -21.6 dBm | make sweep-p1db |
-| Calibration after power-up, cal_en 500 ns after the ramp | reported | 2.51 mV | 0.22 mV | 3.85 mV | make powerup |
+| Calibration after power-up, cal_en 500 ns after the ramp | reported | 2.51 mV | 0.21 mV | 3.85 mV | make powerup |
 
 | Logic row | Limit | Figure | Run |
 |---|---|---|---|
@@ -52,7 +52,7 @@ Every figure below comes from the `signoff run signoff/vband.toml` inside `make 
 
 The planted faults fault_circuit and fault_logic (signoff/vband.toml) and fault_layout (signoff/core.toml) are caught by the rows they name in the CI run. fault_circuit_model (the Gm pair's emitters on vss, past its degeneration) moves the model's P1dB to -38.0, -34.6 and -39.7 dBm at tt_1v20_27, ss_1v08_m20 and ff_1v32_85, below the -30 dBm of input_p1db at every corner (signoff's faults check run alone on the model's third-order law; the model rows above come from `make model` at each corner, model/params). The swept P1dB at ss_1v08_m20 lies above the sweep, whose gain falls by 0.99 dB at -20 dBm. The model compresses 1.6 to 2.0 dB before the swept transistors, so its P1dB is the conservative figure.
 
-Conversion gain is the voltage gain from the available RF voltage (half the EMF of the 50 ohm source) to the differential IF amplitude at bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The channel and calibration benches launch the SAR's code, swap and cal_done 0.79, 0.49 and 0.35 ns after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, no earlier than the routed cal_sar does (sarlaunch bench, and OpenSTA on the routed netlist). The calgrid bench steps the offset at code 32 across more than eight codes in steps under 0.8 mV, so that every position of the offset on the code grid is calibrated. At the codes that calibration leaves, the 10 kHz estimate fails, above 9 dB at every corner, because away from code 32 the noise that the DAC's units share through their gate line no longer cancels (signoff/pending). Keep the RF input at or below -30 dBm. At -20 dBm an HBT exceeds 1.6 V at ff_1v32_m20.
+Conversion gain is the voltage gain from the available RF voltage (half the EMF of the 50 ohm source) to the differential IF amplitude at bb_p - bb_n. The power gain into the 2 kohm load is 16 dB lower. The channel and calibration benches launch the SAR's code, swap and cal_done 0.79, 0.49 and 0.35 ns after clk_buf at ss_1v08_m20, tt_1v20_27 and ff_1v32_85, no earlier than the routed cal_sar does (sarlaunch bench, and OpenSTA on the routed netlist). The calgrid bench steps the offset at code 32 across more than eight codes in steps under 0.8 mV, so that every position of the offset on the code grid is calibrated. At the codes that calibration leaves, the 10 kHz estimate fails, above 9 dB at every corner (14.2, 15.5 and 13.2 dB at code 23 at tt_1v20_27, ss_1v08_m20 and ff_1v32_85; `signoff sim signoff/vband.toml noise --at code=23`), because away from code 32 the noise that the DAC's units share through their gate line no longer cancels (signoff/pending). Keep the RF input at or below -30 dBm. At -20 dBm an HBT exceeds 1.6 V at ff_1v32_m20.
 
 To rerun one bench at one corner, use `signoff sim signoff/vband.toml BENCH --corner CORNER`. The noise figure is an estimate from .noise of the front end at 61 GHz and of the switching core at balanced LO bias, with the conversion gain of a short transient, because ngspice has no periodic noise analysis. The stability bench splits each gate line of a copy of bias_gen between the drains that drive it and the gates it feeds, and measures the loop gain there with Tian's two injections (a 0 V source and a current source, so the operating point is kept), with the whole channel as the load. The Vbe/R loop has the smaller margin at every corner. The PTAT loop stays near 91 degrees. `signoff/pending` lists every item that is not met, with its best figure.
 
