@@ -286,7 +286,10 @@ Layout
 
 The four core cells are each drawn by one Magic Tcl script in layout/ from
 the kit's PCells, and pass DRC, LVS and extraction in ``signoff run
-signoff/core.toml``.
+signoff/core.toml``. Every part of their N+ Activ outside NWell lies within
+20 um of a substrate tie (LU.b), 16.9 um at worst in the quad's tail, as
+``layout/latchup.py`` measures it in tests/test_latchup.py; the kit's deck
+judges that rule per Activ shape.
 
 .. list-table::
    :header-rows: 1

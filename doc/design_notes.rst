@@ -649,6 +649,15 @@ nBuLay under every tapped well
    well. Neither of its nets reaches vdd through the deck's connectivity, so
    the deck takes it as unrelated. It is placed lower.
 
+Tail of the quad far from a substrate tie
+   The middle of the quad's 40 um tail rows lay 27.2 um from the nearest
+   substrate tie, against the 20 um of LU.b, because the ties sat only at the
+   east end of the tail and under the loads. The kit's KLayout deck passed it:
+   it flags an N+ Activ shape only when no part of it is within 20 um of a
+   tie. A tie now sits at the middle of each tail source bus, and every part
+   of the tail is within 16.9 um of one (layout/latchup.py on
+   build/layout/quad.gds). The extracted netlist of the quad is unchanged.
+
 Operating point at code 63 with a merged dummy resistor
    The dac and dacstep benches lost their operating point at code 63 at
    ff_1v32_85 (gmin and source stepping failed, and the HBT thermal nodes

@@ -150,8 +150,12 @@ foreach {y side} [list $row_a -1 $row_b 1] {
 rect metal2 [expr {$tail_x - 1.25}] [expr {$row_a - 0.48}] [expr {$tail_x - 0.95}] [expr {$row_b + 0.48}]
 
 # Tie the substrate and run vss along the south edge
+# A tie at the middle of each tail source bus, with those at the east end and
+# under the loads, keeps every part of the tail's N+ Activ within 20 um of a tie
+# (LU.b): 16.9 um at worst (layout/latchup.py).
 set count 0
-foreach {x y} [list -14.80 -4.50 -0.39 -4.50 13.60 -4.50 [expr {$tail_x + 40.70}] -4.50 [expr {$tail_x + 40.70}] [expr {$row_b + 1.21}]] {
+set tail_mid [expr {$tail_x + 19.77}]
+foreach {x y} [list -14.80 -4.50 -0.39 -4.50 13.60 -4.50 [expr {$tail_x + 40.70}] -4.50 [expr {$tail_x + 40.70}] [expr {$row_b + 1.21}] $tail_mid -4.50 $tail_mid [expr {$row_b + 1.21}]] {
     place tap tap[incr count] $x $y
 }
 rect metal1 -14.70 -4.60 $tail_end -3.60

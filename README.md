@@ -80,7 +80,7 @@ The four cells of the core are drawn, each by one Magic Tcl script in `layout/` 
 
 ![quad](doc/layout_quad.png) ![lo_buffer](doc/layout_lo_buffer.png) ![comparator](doc/layout_comparator.png) ![offset_dac](doc/layout_offset_dac.png)
 
-`make core-lvs` runs DRC and LVS of the four cells (`signoff run signoff/core.toml --only drawn`), and `make core-pex` extracts them with their capacitance to `build/extracted/` and joins each MOS's fingers and each parallel resistor's units again into `build/merged/` (layout/merge_fingers.py), because a device for every finger would cost the long transients half again their CPU time. Every row of `signoff/vband.toml` runs on those merged netlists. The wires between the cells, which no drawn cell contains, carry estimated loads in `spice/rx_core.spice`. `signoff/core.toml` signs off the drawn core alone: DRC, LVS, extraction and the DAC's span into the quad loads (coredac bench). `make layout-plots` redraws the pictures above.
+`make core-lvs` runs DRC and LVS of the four cells (`signoff run signoff/core.toml --only drawn`), and `make core-pex` extracts them with their capacitance to `build/extracted/` and joins each MOS's fingers and each parallel resistor's units again into `build/merged/` (layout/merge_fingers.py), because a device for every finger would cost the long transients half again their CPU time. Every row of `signoff/vband.toml` runs on those merged netlists. The wires between the cells, which no drawn cell contains, carry estimated loads in `spice/rx_core.spice`. `signoff/core.toml` signs off the drawn core alone: DRC, LVS, extraction and the DAC's span into the quad loads (coredac bench). `make layout-plots` redraws the pictures above. The kit's DRC deck flags an N+ Activ shape under LU.b only when no part of it lies within 20 um of a substrate tie, so `layout/latchup.py` measures the distance from every part of the N+ Activ outside NWell to the nearest tie on a 50 nm grid, and tests/test_latchup.py holds the four cells to 20 um: 16.9 um at worst, in the quad's tail (8.8, 12.2 and 13.7 um in lo_buffer, offset_dac and comparator), measured on the layouts built here.
 
 ## Model and logic
 
