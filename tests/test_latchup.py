@@ -13,12 +13,17 @@ CELLS = ["quad", "lo_buffer", "offset_dac", "comparator"]
 LIMIT_UM = 20.0
 
 
-# Run layout/latchup.py with the Python that has the klayout module
-def measure(*paths):
+# The Python that has the klayout module
+def klayout_python():
     python = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE")
     if not python:
         pytest.fail("set KLAYOUT_PYTHON or PYTHON_EXE to a Python with the klayout module")
-    done = subprocess.run([python, str(ROOT / "layout/latchup.py"), *map(str, paths)],
+    return python
+
+
+# Run layout/latchup.py on some layouts
+def measure(*paths):
+    done = subprocess.run([klayout_python(), str(ROOT / "layout/latchup.py"), *map(str, paths)],
                           capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout + done.stderr
     found = {}
@@ -32,11 +37,8 @@ def measure(*paths):
 
 # Build a case layout with the same Python
 def case(tmp_path, *arguments):
-    python = os.environ.get("KLAYOUT_PYTHON") or os.environ.get("PYTHON_EXE")
-    if not python:
-        pytest.fail("set KLAYOUT_PYTHON or PYTHON_EXE to a Python with the klayout module")
     path = tmp_path / "case.gds"
-    subprocess.run([python, str(CASES / "latchup_case.py"), str(path), *arguments], check=True, timeout=60)
+    subprocess.run([klayout_python(), str(CASES / "latchup_case.py"), str(path), *arguments], check=True, timeout=60)
     return path
 
 
